@@ -1,18 +1,25 @@
 SHELL := /bin/bash
+# The kit's LVS runner and Magic take paths as words: a checkout path with a space is refused here,
+# before any tool runs, rather than failing later with a misleading "mismatch".
+ifneq ($(words $(CURDIR)),1)
+$(error gapass: the checkout path "$(CURDIR)" holds a space, which the kit's LVS runner and Magic cannot take; clone gapass into a path without spaces)
+endif
 # gapass: `make` builds the default size from netlist to signed-off, extracted and re-simulated
 # layout and prints its table of figures; `make test` runs the tests. Both make the venv on first use.
 SIZE    ?= dll-2mA
 TOP     := ldo_$(subst -,_,$(SIZE))
-B       := build/$(SIZE)
+B       ?= build/$(SIZE)
 VENV    := .venv
 PY      := $(VENV)/bin/python
 PYTHON311 ?= $(shell command -v python3.11 || echo python3)
 JOBS    ?= $(shell nproc)
+# FAULT=<name> plants one of gapass.layout's faults in the layout (tests build it into its own B=...)
+FAULT   ?=
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 SRC     := $(wildcard gapass/*.py gapass/cells/*.py gapass/benches/*) spec.yaml design.yaml
 
-.PHONY: all venv netlist layout drc lvs pex bench check test clean
+.PHONY: all validate venv netlist layout drc lvs pex bench check test clean
 .DELETE_ON_ERROR:
 
 all: check
@@ -23,13 +30,19 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# spec.yaml and design.yaml are checked before any tool runs: one line naming file, size and key.
+validate: $(B)/valid.ok
+$(B)/valid.ok: $(SRC) | venv
+	$(PY) -m gapass.validate --size $(SIZE)
+	mkdir -p $(B) && touch $@
+
 netlist: $(B)/$(TOP).spice
-$(B)/$(TOP).spice $(B)/$(TOP).cdl: $(SRC) | venv
+$(B)/$(TOP).spice $(B)/$(TOP).cdl: $(SRC) $(B)/valid.ok | venv
 	$(PY) -m gapass.flow netlist --size $(SIZE) --outdir $(B)
 
 layout: $(B)/$(TOP).gds
-$(B)/$(TOP).gds: $(SRC) | venv
-	$(PY) -m gapass.layout --size $(SIZE) --out $@
+$(B)/$(TOP).gds: $(SRC) $(B)/valid.ok | venv
+	$(PY) -m gapass.layout --size $(SIZE) --out $@ $(if $(FAULT),--fault $(FAULT))
 
 # Sign-off gates: each stops make on a miss.
 drc: $(B)/drc.ok

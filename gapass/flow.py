@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from .design import SpecError
+from .kit import KitError
 from .ldo import Ldo
 
 
@@ -33,12 +35,16 @@ def main(argv=None):
     t = sub.add_parser("top")
     t.add_argument("--size", required=True)
     a = ap.parse_args(argv)
-    if a.cmd == "netlist":
-        netlist(a.size, a.outdir)
-    elif a.cmd == "merge":
-        merge(a.out, a.inputs)
-    elif a.cmd == "top":
-        print(Ldo(a.size).name)
+    try:
+        if a.cmd == "netlist":
+            netlist(a.size, a.outdir)
+        elif a.cmd == "merge":
+            merge(a.out, a.inputs)
+        elif a.cmd == "top":
+            print(Ldo(a.size).name)
+    except (SpecError, KitError) as e:     # a bad spec/design file or no kit: its one line, no traceback
+        print(e, file=sys.stderr)
+        return 1
     return 0
 
 

@@ -40,6 +40,8 @@ from .cells.ea import ErrorAmp
 from .cells.bias import Bias
 from .cells.divider_segment import DividerSegment
 from .cells.cap_unit import CapUnit
+from .design import SpecError
+from .kit import KitError
 from .ldo import Ldo
 from .netlist import PINS
 
@@ -484,7 +486,11 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--fault", choices=FAULTS)
     a = ap.parse_args(argv)
-    w, h = build_gds(a.size, a.out, a.fault)
+    try:
+        w, h = build_gds(a.size, a.out, a.fault)
+    except (SpecError, KitError) as e:     # a bad spec/design file or no kit: its one line, no traceback
+        print(e, file=sys.stderr)
+        return 1
     print(f"{a.out}: {Ldo(a.size).name} {w} x {h} um" + (f" (fault {a.fault})" if a.fault else ""))
     return 0
 

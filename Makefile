@@ -1,14 +1,24 @@
 SHELL := /bin/bash
+# gapass: `make` builds the default size from netlist to signed-off, extracted and re-simulated
+# layout (the short form: spec.yaml's CI corners on both views and a 40-run Monte Carlo) and prints
+# its table of figures; `make corners` and `make mc` are the full condition set; `make test` runs
+# the tests. Each makes the venv on first use.
+
 # The kit's LVS runner and Magic take paths as words: a checkout path with a space is refused here,
 # before any tool runs, rather than failing later with a misleading "mismatch".
 ifneq ($(words $(CURDIR)),1)
 $(error gapass: the checkout path "$(CURDIR)" holds a space, which the kit's LVS runner and Magic cannot take; clone gapass into a path without spaces)
 endif
-# gapass: `make` builds the default size from netlist to signed-off, extracted and re-simulated
-# layout and prints its table of figures; `make test` runs the tests. Both make the venv on first use.
+
 SIZE    ?= dll-2mA
 TOP     := ldo_$(subst -,_,$(SIZE))
 B       ?= build/$(SIZE)
+ifneq ($(words $(B)),1)
+$(error gapass: the build folder "$(B)" holds a space; give B without spaces)
+endif
+C       := $(B)/corners
+M       := $(B)/mc
+REPORT  := reports/$(SIZE)
 VENV    := .venv
 PY      := $(VENV)/bin/python
 PYTHON311 ?= $(shell command -v python3.11 || echo python3)
@@ -17,12 +27,15 @@ JOBS    ?= $(shell nproc)
 FAULT   ?=
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
-SRC     := $(wildcard gapass/*.py gapass/cells/*.py gapass/benches/*) spec.yaml design.yaml
+SRC     := $(wildcard gapass/*.py gapass/cells/*.py gapass/benches/*.j2 gapass/benches/*/*.j2) spec.yaml design.yaml
 
-.PHONY: all validate venv netlist layout drc lvs pex bench check test clean
+.PHONY: all validate venv netlist layout drc lvs pex bench check corners mc perf unmet test clean
 .DELETE_ON_ERROR:
 
+# `make` with nothing left to do prints the last table again.
 all: check
+	@cat $(B)/check.txt
+	@echo "(this table: $(B)/check.txt)"
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -31,17 +44,15 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # spec.yaml and design.yaml are checked before any tool runs: one line naming file, size and key.
-validate: $(B)/valid.ok
-$(B)/valid.ok: $(SRC) | venv
-	$(PY) -m gapass.validate --size $(SIZE)
-	mkdir -p $(B) && touch $@
+validate: | venv
+	@$(PY) -m gapass.validate --size $(SIZE)
 
 netlist: $(B)/$(TOP).spice
-$(B)/$(TOP).spice $(B)/$(TOP).cdl: $(SRC) $(B)/valid.ok | venv
+$(B)/$(TOP).spice $(B)/$(TOP).cdl: $(SRC) | validate venv
 	$(PY) -m gapass.flow netlist --size $(SIZE) --outdir $(B)
 
 layout: $(B)/$(TOP).gds
-$(B)/$(TOP).gds: $(SRC) $(B)/valid.ok | venv
+$(B)/$(TOP).gds: $(SRC) | validate venv
 	$(PY) -m gapass.layout --size $(SIZE) --out $@ $(if $(FAULT),--fault $(FAULT))
 
 # Sign-off gates: each stops make on a miss.
@@ -59,17 +70,61 @@ pex: $(B)/$(TOP).pex.spice
 $(B)/$(TOP).pex.spice: $(B)/$(TOP).gds $(B)/drc.ok $(B)/lvs.ok
 	$(PY) -m gapass.pex --gds $< --top $(TOP) --outdir $(B)
 
+# Short form: every bench at spec.yaml's CI corners, and the CI Monte Carlo, on both views.
 bench: $(B)/figures.json
 $(B)/figures_schematic.json: $(B)/$(TOP).spice
-	$(PY) -m gapass.bench --netlist $< --subckt $(TOP) --view schematic --jobs $(JOBS) --out $@
+	$(PY) -m gapass.bench --netlist $< --subckt $(TOP) --size $(SIZE) --view schematic --jobs $(JOBS) --out $@
 $(B)/figures_extracted.json: $(B)/$(TOP).pex.spice
-	$(PY) -m gapass.bench --netlist $< --subckt $(TOP) --view extracted --jobs $(JOBS) --out $@
+	$(PY) -m gapass.bench --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
 $(B)/figures.json: $(B)/figures_schematic.json $(B)/figures_extracted.json
 	$(PY) -m gapass.flow merge --out $@ $^
+$(B)/mc_ci_schematic.json: $(B)/$(TOP).spice
+	$(PY) -m gapass.mc --ci --netlist $< --subckt $(TOP) --size $(SIZE) --view schematic --jobs $(JOBS) --out $@
+$(B)/mc_ci_extracted.json: $(B)/$(TOP).pex.spice
+	$(PY) -m gapass.mc --ci --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
 
 check: $(B)/check.json
-$(B)/check.json: $(B)/figures.json unmet.yaml
-	$(PY) -m gapass.check $< --out $@ | tee $(B)/check.txt; exit $${PIPESTATUS[0]}
+$(B)/check.json: $(B)/figures.json $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json unmet.yaml
+	@$(PY) -m gapass.check $(B)/figures.json --mc $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json \
+	    --out $@ > $(B)/check.txt; rc=$$?; \
+	if [ $$rc -ne 0 ]; then cat $(B)/check.txt; echo "make: the spec check failed (table: $(B)/check.txt)"; fi; \
+	exit $$rc
+
+# The whole condition set: all corners of spec.yaml's table on both views, the committed
+# worst-corner report, and the spec check over everything.
+corners: $(C)/check.json
+	@cat $(C)/check.txt
+	@echo "(this table: $(C)/check.txt; report: $(REPORT)/worst_corners.yaml)"
+$(C)/figures_schematic.json: $(B)/$(TOP).spice
+	$(PY) -m gapass.corners sweep --netlist $< --subckt $(TOP) --size $(SIZE) --view schematic --jobs $(JOBS) --out $@
+$(C)/figures_extracted.json: $(B)/$(TOP).pex.spice
+	$(PY) -m gapass.corners sweep --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
+$(REPORT)/worst_corners.yaml: $(C)/figures_schematic.json $(C)/figures_extracted.json
+	$(PY) -m gapass.corners report --size $(SIZE) --out $@ $^ > /dev/null
+$(C)/check.json: $(C)/figures_schematic.json $(C)/figures_extracted.json $(REPORT)/worst_corners.yaml unmet.yaml
+	@$(PY) -m gapass.check --full $(C)/figures_schematic.json $(C)/figures_extracted.json --out $@ \
+	    > $(C)/check.txt; rc=$$?; \
+	if [ $$rc -ne 0 ]; then cat $(C)/check.txt; echo "make: the spec check failed (table: $(C)/check.txt)"; fi; \
+	exit $$rc
+
+# Monte Carlo, 500 runs, at typical and at each binding row's worst corner of the committed report
+# (run `make corners` first after a change of the circuit).
+mc: $(M)/check.json
+	@cat $(M)/check.txt
+	@echo "(this table: $(M)/check.txt)"
+$(M)/mc_schematic.json: $(B)/$(TOP).spice
+	$(PY) -m gapass.mc --worst --netlist $< --subckt $(TOP) --size $(SIZE) --view schematic --jobs $(JOBS) --out $@
+$(M)/mc_extracted.json: $(B)/$(TOP).pex.spice
+	$(PY) -m gapass.mc --worst --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
+$(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json unmet.yaml
+	@$(PY) -m gapass.check --mc $(M)/mc_schematic.json $(M)/mc_extracted.json --out $@ > $(M)/check.txt; \
+	rc=$$?; if [ $$rc -ne 0 ]; then cat $(M)/check.txt; echo "make: the spec check failed (table: $(M)/check.txt)"; fi; \
+	exit $$rc
+
+# Batched sweeps against one ngspice process per deck, on the same corners and cores.
+perf: $(B)/$(TOP).spice $(B)/$(TOP).pex.spice
+	$(PY) -m gapass.perf --netlist $(B)/$(TOP).spice --netlist $(B)/$(TOP).pex.spice --subckt $(TOP) \
+	    --size $(SIZE) --jobs $(JOBS) --workdir $(B)/perf
 
 unmet: | venv
 	@$(PY) -c "from gapass.check import load_unmet, render_unmet; print(render_unmet(load_unmet()))"

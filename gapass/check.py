@@ -1,11 +1,21 @@
 """Spec check: every measured figure against the spec table, one printed table, one verdict.
 
-Verdict rules (DEVELOPERS.md, issue 2):
-- a binding row that misses at some (corner, view) fails unless that (row, corner, view) is in the
-  committed unmet list (unmet.yaml);
-- an entry of the unmet list whose row now passes there fails too, so the list stays true;
+Scopes: the CI short form (spec.yaml's ci_corners), the full corner sweep (`make corners`, every
+corner of the table: --full) and Monte Carlo (--mc: statistics per row, view and corner).
+
+The unmet list (unmet.yaml) names each binding miss: row, view, where (corners | mc), the worst
+corner (for mc: the Monte Carlo corner), the worst value there, and how many corners (runs) fail.
+Verdict rules:
+- a binding miss that is not listed fails; so does one worse than its entry (its worst value past
+  the entry's by more than UNMET_TOL of the row's scale), or, in a full sweep, at more corners
+  (runs) than listed;
+- an entry whose scope was measured (its corner was run; for mc, at least its number of runs) and
+  whose row now passes fails ("take it off"), and so does one that no longer tells the measured
+  truth (another worst value, or, in a full sweep, another count): the list stays true;
 - a binding figure that was not measured fails (nothing is skipped but the unmet list);
 - stretch rows are printed and gate nothing.
+A row holds under mismatch when no run fails (failing_runs_max) and mean -/+ sigma_k sigma lies
+inside its limit (spec.yaml monte_carlo).
 """
 import argparse
 import json
@@ -13,6 +23,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import yaml
 
 from .design import ROOT, SpecError, load_spec
@@ -20,6 +31,10 @@ from .design import ROOT, SpecError, load_spec
 UNMET = ROOT / "unmet.yaml"
 # How far a revised limit may move from the brief's figure, by unit (DEVELOPERS.md).
 REVISION_BOUND = {"dB": ("add", 6.0), "deg": ("add", 10.0)}
+# An unmet entry's worst value holds to this fraction of the row's scale (the half window, or
+# the limit): room for the entry's rounding and for the last digits of another machine, far
+# below any change of the circuit worth a look.
+UNMET_TOL = 2e-3
 
 
 def limit_of(row):
@@ -33,6 +48,11 @@ def limit_of(row):
     if row["kind"] == "min":
         return float(lim), None
     raise SpecError(f"row {row['name']}: unknown kind {row['kind']}")
+
+
+def scale_of(row):
+    lo, hi = limit_of(row)
+    return (hi - lo) / 2 if lo is not None and hi is not None else abs(lo if lo is not None else hi)
 
 
 def check_revision(row):
@@ -82,45 +102,226 @@ def load_unmet(path=UNMET):
     return data or []
 
 
-def evaluate(figures, spec, unmet, corners, views):
-    """Return (rows of the table, list of failure messages)."""
-    byname = {}
-    for f in figures:
-        byname[(f["name"], f["corner"], f["view"])] = f
-    listed = {(u["row"], u["corner"], u["view"]) for u in unmet}
-    known_rows = {r["name"] for r in spec["rows"]}
-    failures = [f"unmet list names row '{u['row']}', which the spec does not have" for u in unmet
-                if u["row"] not in known_rows]
+def _margin(m):
+    return float("-inf") if m is None or math.isnan(m) else m
+
+
+def _entry_margin(row, u):
+    return _margin(judge(row, u.get("worst"))[1])
+
+
+def evaluate(figures, spec, unmet, corners=None, views=("schematic", "extracted"), full=False):
+    """Return (table, failures) for the figures at `corners` (names; default: those in figures).
+    full: the figures cover the whole corner table, so counts of failing corners are compared."""
+    byname = {(f["name"], f["corner"], f["view"]): f for f in figures}
+    corners = list(corners) if corners is not None else sorted({f["corner"] for f in figures})
+    rows = {r["name"]: r for r in spec["rows"]}
+    failures = [f"unmet list names row '{u.get('row')}', which the spec does not have" for u in unmet
+                if u.get("row") not in rows]
     table = []
     for row in spec["rows"]:
         check_revision(row)
-        for corner in corners:
-            for view in views:
+        for view in views:
+            for corner in corners:
                 for fig in row["figures"]:
                     f = byname.get((fig, corner, view))
+                    if f is None and not row["binding"]:
+                        continue           # transient (stretch) benches run at some corners only
                     value = None if f is None else f["value"]
                     if f is not None and f["unit"] != row["unit"]:
                         raise SpecError(f"figure {fig} is in {f['unit']}, row {row['name']} in {row['unit']}")
                     ok, margin = judge(row, value)
-                    entry = dict(row=row["name"], figure=fig, corner=corner, view=view, value=value,
-                                 unit=row["unit"], limit=fmt_limit(row), brief=fmt_limit(row, revised=False),
-                                 margin=margin, passed=ok, binding=row["binding"])
-                    table.append(entry)
-                key = (row["name"], corner, view)
-                if not row["binding"]:
-                    continue
-                row_ok = all(e["passed"] for e in table if (e["row"], e["corner"], e["view"]) == key)
-                if not row_ok and key not in listed:
-                    missing = [e["figure"] for e in table if (e["row"], e["corner"], e["view"]) == key and e["value"] is None]
-                    why = f"not measured ({', '.join(missing)})" if missing else "misses its limit"
-                    failures.append(f"binding row {row['name']} at {corner}/{view} {why} and is not in the unmet list")
-                if row_ok and key in listed:
-                    failures.append(f"unmet list holds {row['name']} at {corner}/{view}, which now passes: take it off")
+                    table.append(dict(row=row["name"], figure=fig, corner=corner, view=view, value=value,
+                                      pvt=(f or {}).get("pvt") or corner, unit=row["unit"],
+                                      limit=fmt_limit(row), brief=fmt_limit(row, revised=False),
+                                      margin=margin, passed=ok, binding=row["binding"]))
+    for row in spec["rows"]:
+        if row["binding"]:
+            for view in views:
+                failures += _judge_corners(row, view, [e for e in table if e["row"] == row["name"]
+                                                       and e["view"] == view], unmet, full)
+    listed = {(u.get("row"), u.get("view"), u.get("where"), u.get("corner")) for u in unmet
+              if u.get("where") == "corners"}
     for e in table:
         e["status"] = "pass" if e["passed"] else ("miss" if e["binding"] else "miss(stretch)")
-        if not e["passed"] and e["binding"] and (e["row"], e["corner"], e["view"]) in listed:
+        if not e["passed"] and e["binding"] and any(k[:3] == (e["row"], e["view"], "corners") for k in listed):
             e["status"] = "unmet"
     return table, failures
+
+
+def _judge_corners(row, view, entries, unmet, full):
+    name, tol = row["name"], UNMET_TOL * scale_of(row)
+    missing = [e for e in entries if e["value"] is None]
+    if missing:
+        e = missing[0]
+        return [f"binding row {name} at {e['corner']}/{view} is not measured ({e['figure']})"
+                + (f" and {len(missing) - 1} more" if len(missing) > 1 else "")]
+    if not entries:
+        return []
+    per_corner = {}
+    for e in entries:
+        if e["corner"] not in per_corner or e["margin"] < per_corner[e["corner"]]["margin"]:
+            per_corner[e["corner"]] = e
+    worst = min(per_corner.values(), key=lambda e: (e["margin"], e["corner"]))
+    failing = sum(1 for e in per_corner.values() if not e["passed"])
+    where = f"{worst['figure']} {worst['value']:.4g} {row['unit']} at {worst['corner']}"
+    pvts = {e["pvt"] for e in per_corner.values()}
+    entry = next((u for u in unmet if (u.get("row"), u.get("view"), u.get("where")) == (name, view, "corners")), None)
+    if entry is None:
+        if failing:
+            return [f"binding row {name} misses at {failing} corner(s) in the {view} view (worst {where}) "
+                    f"and is not in the unmet list"]
+        return []
+    lm = _entry_margin(row, entry)
+    covered = entry.get("corner") in pvts
+    out = []
+    if failing and worst["margin"] < lm - tol:
+        out.append(f"binding row {name} ({view}) is worse than its unmet entry: {where}, "
+                   f"listed {entry.get('worst')}")
+    if full and failing > int(entry.get("failing", 0)):
+        out.append(f"binding row {name} ({view}) misses at {failing} corners, more than the "
+                   f"{entry.get('failing')} its unmet entry lists")
+    if out:
+        return out
+    if covered and not failing:
+        out.append(f"unmet list holds {name} ({view}), which now passes at every corner measured "
+                   f"(worst {where}): take it off")
+    elif covered and (worst["margin"] > lm + tol or (full and failing != int(entry.get("failing", 0)))):
+        out.append(f"unmet entry of {name} ({view}) is out of date: measured {where}, {failing} corner(s) "
+                   f"failing; listed {entry.get('worst')} at {entry.get('corner')}, {entry.get('failing')}")
+    return out
+
+
+# --------------------------------------------------------------------------------------------
+# Monte Carlo
+# --------------------------------------------------------------------------------------------
+
+def mc_stats(records, spec):
+    """Per (view, corner, row): the runs, each figure's mean, sigma, min, max and k-sigma bounds,
+    the failing runs, the worst run (least margin) and the verdict by spec's monte_carlo rule."""
+    rule = spec["monte_carlo"]
+    k, allowed = float(rule["sigma_k"]), int(rule["failing_runs_max"])
+    out = []
+    groups = sorted({(r["view"], r["corner"]) for r in records})
+    for view, corner in groups:
+        recs = [r for r in records if (r["view"], r["corner"]) == (view, corner)]
+        runs = sorted({r["run"] for r in recs})
+        pvt = recs[0].get("pvt") or corner
+        val = {(r["name"], r["run"]): r["value"] for r in recs}
+        names = {r["name"] for r in recs}
+        for row in spec["rows"]:
+            if not row["binding"] or not names & set(row["figures"]):
+                continue                 # (a row's worst corner runs that row's benches only)
+            lo, hi = limit_of(row)
+            figs, bad_runs, worst = [], set(), None
+            for fig in row["figures"]:
+                v = [val.get((fig, n)) for n in runs]
+                ok = np.array([x is not None and math.isfinite(x) for x in v])
+                arr = np.array([x if o else np.nan for x, o in zip(v, ok)], dtype=float)
+                for n, x in zip(runs, v):
+                    passed, m = judge(row, x)
+                    if not passed:
+                        bad_runs.add(n)
+                    m = _margin(m)
+                    if worst is None or m < worst[0]:
+                        worst = (m, fig, x, n)
+                good = arr[ok]
+                mean = float(good.mean()) if len(good) else math.nan
+                sigma = float(good.std(ddof=1)) if len(good) > 1 else math.nan
+                lo_k, hi_k = mean - k * sigma, mean + k * sigma
+                inside = len(good) == len(runs) and (lo is None or lo_k >= lo) and (hi is None or hi_k <= hi)
+                figs.append(dict(figure=fig, n=int(ok.sum()), mean=mean, sigma=sigma,
+                                 min=float(good.min()) if len(good) else math.nan,
+                                 max=float(good.max()) if len(good) else math.nan,
+                                 lo_k=lo_k, hi_k=hi_k, k_inside=bool(inside)))
+            holds = len(bad_runs) <= allowed and all(f["k_inside"] for f in figs)
+            out.append(dict(view=view, corner=corner, pvt=pvt, row=row["name"], unit=row["unit"],
+                            limit=fmt_limit(row), runs=len(runs), failing=len(bad_runs), figures=figs,
+                            worst_margin=worst[0], worst_figure=worst[1], worst_value=worst[2],
+                            worst_run=worst[3], holds=holds))
+    return out
+
+
+def judge_mc(stats, spec, unmet):
+    """Failures of the Monte Carlo statistics against the unmet list (module doc)."""
+    rows = {r["name"]: r for r in spec["rows"]}
+    out = []
+    for s in stats:
+        row = rows[s["row"]]
+        tol = UNMET_TOL * scale_of(row)
+        entry = next((u for u in unmet if (u.get("row"), u.get("view"), u.get("where"), u.get("corner"))
+                      == (s["row"], s["view"], "mc", s["pvt"])), None)
+        what = (f"{s['failing']} of {s['runs']} runs failing, worst {s['worst_figure']} "
+                f"{s['worst_value'] if s['worst_value'] is None else round(s['worst_value'], 6)} {s['unit']}")
+        tag = f"{s['row']} under mismatch at {s['corner']} ({s['view']})"
+        if entry is None:
+            if not s["holds"]:
+                out.append(f"binding row {tag} does not hold ({what}) and is not in the unmet list")
+            continue
+        lm, full = _entry_margin(row, entry), s["runs"] >= int(entry.get("runs", 0))
+        if not s["holds"] and s["worst_margin"] < lm - tol:
+            out.append(f"binding row {tag} is worse than its unmet entry: {what}; listed {entry.get('worst')}")
+        if s["failing"] > int(entry.get("failing", 0)):
+            out.append(f"binding row {tag}: {s['failing']} failing runs, more than the {entry.get('failing')} listed")
+        if out and out[-1].startswith("binding row " + tag):
+            continue
+        if full and s["holds"]:
+            out.append(f"unmet list holds {tag}, which now holds ({what}): take it off")
+        elif full and (abs(s["worst_margin"] - lm) > tol or s["failing"] != int(entry.get("failing", 0))):
+            out.append(f"unmet entry of {tag} is out of date: {what}; listed {entry.get('worst')}, "
+                       f"{entry.get('failing')} of {entry.get('runs')} runs")
+    return out
+
+
+def render_mc(stats, spec):
+    k = spec["monte_carlo"]["sigma_k"]
+    head = ("view", "corner", "row", "figure", "runs", "mean", "sigma", "min", "max", f"mean-{k}s",
+            f"mean+{k}s", "limit", "failing", "")
+    lines = [head]
+    g = lambda x: "n/a" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.5g}"
+    for s in stats:
+        for f in s["figures"]:
+            lines.append((s["view"], s["corner"], s["row"], f["figure"], str(s["runs"]), g(f["mean"]),
+                          g(f["sigma"]), g(f["min"]), g(f["max"]), g(f["lo_k"]), g(f["hi_k"]), s["limit"],
+                          str(s["failing"]), "holds" if s["holds"] else "MISS"))
+    w = [max(len(str(l[i])) for l in lines) for i in range(len(head))]
+    return "\n".join("  ".join(str(c).ljust(w[i]) for i, c in enumerate(l)).rstrip() for l in lines)
+
+
+# --------------------------------------------------------------------------------------------
+# tables
+# --------------------------------------------------------------------------------------------
+
+def worst_by_row(table):
+    """Per row and view: the worst entry (least margin) and how many corners fail."""
+    out, keys = [], []
+    for e in table:
+        if (e["row"], e["view"]) not in keys:
+            keys.append((e["row"], e["view"]))
+    for row, view in keys:
+        es = [e for e in table if (e["row"], e["view"]) == (row, view)]
+        per = {}
+        for e in es:
+            m = _margin(e["margin"])
+            if e["corner"] not in per or m < per[e["corner"]][0]:
+                per[e["corner"]] = (m, e)
+        m, w = min(per.values(), key=lambda p: (p[0], p[1]["corner"]))
+        out.append(dict(row=row, view=view, figure=w["figure"], corner=w["corner"], pvt=w["pvt"],
+                        value=w["value"], unit=w["unit"], margin=m, limit=w["limit"],
+                        failing=sum(1 for mm, _ in per.values() if mm < 0), corners=len(per),
+                        binding=w["binding"]))
+    return out
+
+
+def render_worst(worst):
+    head = ("row", "view", "worst", "unit", "limit", "corner", "margin", "failing corners", "")
+    lines = [head]
+    for w in worst:
+        v = "n/a" if w["value"] is None else f"{w['value']:.4g}"
+        lines.append((w["row"], w["view"], v, w["unit"], w["limit"], w["corner"], f"{w['margin']:+.3g}",
+                      f"{w['failing']} of {w['corners']}", "" if w["binding"] else "stretch: gates nothing"))
+    wd = [max(len(str(l[i])) for l in lines) for i in range(len(head))]
+    return "\n".join("  ".join(str(c).ljust(wd[i]) for i, c in enumerate(l)).rstrip() for l in lines)
 
 
 def render(table):
@@ -151,13 +352,13 @@ def render_summary(table, corners):
             pair = []
             for v in ("schematic", "extracted"):
                 e = vals[key].get((c, v))
-                pair.append("n/a" if e is None or e["value"] is None else
+                pair.append("-" if e is None else "n/a" if e["value"] is None else
                             f"{e['value']:.4g}{'' if e['passed'] else '*'}")
             cells.append(" / ".join(pair))
         lines.append([key[1], key[2], key[3]] + cells)
     w = [max(len(l[i]) for l in lines) for i in range(len(head))]
     out = "\n".join("  ".join(c.ljust(w[i]) for i, c in enumerate(l)).rstrip() for l in lines)
-    return out + "\n(* misses its limit)"
+    return out + "\n(* misses its limit; - not run at that corner)"
 
 
 def render_unmet(unmet):
@@ -165,48 +366,85 @@ def render_unmet(unmet):
         return "unmet list: empty"
     out = [f"unmet list: {len(unmet)} row(s) not yet met (binding; no release while any stands)"]
     for u in unmet:
-        out.append(f"  - {u['row']} at {u['corner']}/{u['view']}: {u.get('why', '')}")
+        scope = (f"{u.get('failing')} of the corners" if u.get("where") == "corners"
+                 else f"Monte Carlo, {u.get('failing')} of {u.get('runs')} runs")
+        out.append(f"  - {u.get('row')} ({u.get('view')}): worst {u.get('worst')} at {u.get('corner')}, "
+                   f"{scope} failing. {u.get('why', '')}".rstrip())
     return "\n".join(out)
 
 
-def propose_unmet(table):
-    """The unmet list for the binding misses in table, worst figure of each (row, corner, view)."""
-    worst = {}
-    for e in table:
-        if e["binding"] and not e["passed"]:
-            key = (e["row"], e["corner"], e["view"])
-            if key not in worst or e["margin"] < worst[key]["margin"]:
-                worst[key] = e
+def propose_unmet(table, stats, spec, sweep_size=None):
+    """The unmet entries that the present binding misses need, as YAML."""
     out = []
-    for (row, corner, view), e in worst.items():
-        v = "not measured" if e["value"] is None else f"{e['figure']} {e['value']:.4g} {e['unit']}"
-        out.append(dict(row=row, corner=corner, view=view, why=f"{v} against {e['limit']} {e['unit']}"))
+    binding = [e for e in table if e["binding"]]
+    for w in worst_by_row(binding):
+        if w["failing"]:
+            out.append(dict(row=w["row"], view=w["view"], where="corners", corner=w["pvt"],
+                            worst=round(w["value"], 6), failing=w["failing"],
+                            why=f"{w['figure']} {w['value']:.4g} {w['unit']} against {w['limit']}; "
+                                f"{w['failing']} of {w['corners']} corners"))
+    for s in stats:
+        if not s["holds"]:
+            bad = [f for f in s["figures"] if not f["k_inside"]]
+            k = spec["monte_carlo"]["sigma_k"]
+            out.append(dict(row=s["row"], view=s["view"], where="mc", corner=s["pvt"],
+                            worst=round(s["worst_value"], 6), failing=s["failing"], runs=s["runs"],
+                            why=f"{s['failing']} of {s['runs']} runs outside {s['limit']}; " + "; ".join(
+                                f"{f['figure']} mean {f['mean']:.4g} sigma {f['sigma']:.3g} "
+                                f"({f['lo_k']:.4g}..{f['hi_k']:.4g} at {k} sigma)" for f in bad)))
     return yaml.safe_dump(out, sort_keys=False, width=200)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="hold every figure against the spec table")
-    ap.add_argument("figures", nargs="+", help="JSON files of figures")
+    ap.add_argument("figures", nargs="*", help="JSON files of figures")
+    ap.add_argument("--mc", nargs="*", default=[], help="JSON files of Monte Carlo run figures")
     ap.add_argument("--unmet", default=str(UNMET))
     ap.add_argument("--views", default="schematic,extracted")
+    ap.add_argument("--full", action="store_true", help="the figures cover the whole corner table")
     ap.add_argument("--out", help="write the table as JSON here")
     ap.add_argument("--propose-unmet", action="store_true",
                     help="print, as YAML, the unmet list that the present binding misses would need")
     a = ap.parse_args(argv)
-    figures = [f for p in a.figures for f in json.loads(Path(p).read_text())]
-    spec = load_spec()
-    unmet = load_unmet(a.unmet)
-    table, failures = evaluate(figures, spec, unmet, list(spec["ci_corners"]), a.views.split(","))
+    try:
+        spec = load_spec()
+        unmet = load_unmet(a.unmet)
+        figures = [f for p in a.figures for f in json.loads(Path(p).read_text())]
+        records = [r for p in a.mc for r in json.loads(Path(p).read_text())]
+        views = a.views.split(",")
+        corners = None if a.full else [c for c in spec["ci_corners"] if any(f["corner"] == c for f in figures)] \
+            or None
+        if not a.full and figures:
+            corners = list(spec["ci_corners"])
+        table, failures = evaluate(figures, spec, unmet, corners, views, full=a.full) if figures else ([], [])
+        stats = mc_stats(records, spec) if records else []
+        failures += judge_mc(stats, spec, unmet)
+    except SpecError as e:
+        print(f"check: {e}", file=sys.stderr)
+        return 1
     if a.propose_unmet:
-        print(propose_unmet(table))
+        print(propose_unmet(table, stats, spec))
         return 0
-    print(render(table))
-    print()
-    print(render_summary(table, list(spec["ci_corners"])))
-    print()
+    if table and not a.full:
+        print(render(table))
+        print()
+        print(render_summary(table, corners))
+        print()
+    if table:
+        n = len({e["corner"] for e in table})
+        print(f"worst corner of each row and view ({n} corners):")
+        print(render_worst(worst_by_row(table)))
+        print()
+    if stats:
+        print(f"Monte Carlo (a row holds when no run fails and mean -/+ {spec['monte_carlo']['sigma_k']} "
+              f"sigma lies inside its limit):")
+        print(render_mc(stats, spec))
+        print()
     print(render_unmet(unmet))
     if a.out:
-        Path(a.out).write_text(json.dumps(dict(table=table, failures=failures), indent=1, default=str))
+        tmp = Path(a.out + ".part")
+        tmp.write_text(json.dumps(dict(table=table, mc=stats, failures=failures), indent=1, default=str))
+        tmp.replace(a.out)
     if failures:
         print("\nspec check FAILED:")
         for f in failures:

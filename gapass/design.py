@@ -59,3 +59,8 @@ def load_design(size, path=None):
 def default_size():
     return next(k for k, v in load_spec()["sizes"].items() if v.get("default"))
 
+
+def corner_id(c):
+    """Canonical name of a PVT corner, e.g. ff_bcs_typ_125C_1.32V (mos, res, cap, temp, VIN)."""
+    sec = lambda s: s.split("_", 1)[1] if "_" in s else s
+    return f"{sec(c['mos'])}_{sec(c['res'])}_{sec(c['cap'])}_{int(c['temp_c'])}C_{float(c['vin']):.2f}V"

@@ -116,13 +116,14 @@ def test_decks_carry_the_spec_numbers(tmp_path):
                 assert f"dc vvin {a} {b} {-abs(st)}" in text
             elif dk.bench == "dropout_op":
                 # bisection between VIN nominal and the sweep's low end, threshold fall_pct below
-                assert f"Vvin vin 0 DC {spec['supply']['vin_nom']}" in text
+                assert f"alter vvin dc={spec['supply']['vin_nom']}" in text
                 assert f"set lo = {min(spec['dropout']['vin_sweep'][:2])}" in text
                 assert f"* {1 - spec['dropout']['fall_pct'] / 100}" in text
             else:
                 assert f" {c['vin']}" in text
             if dk.bench in ("op", "branches", "startup", "loop_noload", "tian"):
-                assert re.search(r"^Iload vout 0 DC 0(\.0*)?$", text, re.M)
+                assert re.search(r"^Iload vout 0 DC 0(\.0*)?$", text, re.M) or \
+                    re.search(r"^alter iload dc=0(\.0*)?$", text, re.M)
             if dk.bench in ("op", "dropout", "psrr_ac", "loop_imax", "step", "psrr_tran", "dropout_op",
                             "psrr_oct", "tian", "step_g"):
                 assert f"{spec['sizes'][size]['imax']}" in text

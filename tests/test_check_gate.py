@@ -4,7 +4,9 @@ import math
 
 import pytest
 
-from gapass.check import evaluate, limit_of
+import numpy as np
+
+from gapass.check import UNMET_TOL, evaluate, judge_mc, limit_of, mc_stats, scale_of
 from gapass.design import load_spec
 
 spec = load_spec()
@@ -78,15 +80,112 @@ def test_just_past_fails_just_inside_passes(row, fig, past, ins, view):
     assert not past_entry["passed"] and past_entry["margin"] < 0
 
 
+def iq_entry(worst, failing=1, corner="typical", view="extracted"):
+    return dict(row="iq", view=view, where="corners", corner=corner, worst=worst, failing=failing, why="test")
+
+
 def test_listed_miss_passes_and_listed_pass_fails():
     row = next(r for r in spec["rows"] if r["name"] == "iq")
     lo, hi = limit_of(row)
-    unmet = [dict(row="iq", corner="typical", view="extracted", why="test")]
     figs = with_value(all_passing(), "iq", "typical", "extracted", hi * 1.5)
-    _, failures = evaluate(figs, spec, unmet, CORNERS, VIEWS)
+    _, failures = evaluate(figs, spec, [iq_entry(hi * 1.5)], CORNERS, VIEWS)
     assert failures == []
-    _, failures = evaluate(all_passing(), spec, unmet, CORNERS, VIEWS)
+    _, failures = evaluate(all_passing(), spec, [iq_entry(hi * 1.5)], CORNERS, VIEWS)
     assert len(failures) == 1 and "now passes" in failures[0]
+
+
+def test_a_miss_worse_than_its_entry_fails_and_a_better_one_is_out_of_date():
+    row = next(r for r in spec["rows"] if r["name"] == "iq")
+    _, hi = limit_of(row)
+    tol = UNMET_TOL * hi
+    for measured, ok, word in ((hi * 1.5 + 1.1 * tol, False, "worse"), (hi * 1.5 + 0.9 * tol, True, None),
+                               (hi * 1.5 - 1.1 * tol, False, "out of date"), (hi * 1.5 - 0.9 * tol, True, None)):
+        figs = with_value(all_passing(), "iq", "typical", "extracted", measured)
+        _, failures = evaluate(figs, spec, [iq_entry(hi * 1.5)], CORNERS, VIEWS)
+        assert (failures == []) == ok, (measured, failures)
+        if word:
+            assert word in failures[0]
+
+
+def test_a_full_sweep_with_more_failing_corners_than_listed_fails():
+    row = next(r for r in spec["rows"] if r["name"] == "iq")
+    _, hi = limit_of(row)
+    figs = with_value(all_passing(), "iq", "typical", "extracted", hi * 1.5)
+    figs = with_value(figs, "iq", CORNERS[1], "extracted", hi * 1.2)
+    _, failures = evaluate(figs, spec, [iq_entry(hi * 1.5, failing=2)], CORNERS, VIEWS, full=True)
+    assert failures == []
+    _, failures = evaluate(figs, spec, [iq_entry(hi * 1.5, failing=1)], CORNERS, VIEWS, full=True)
+    assert len(failures) == 1 and "more than" in failures[0]
+    _, failures = evaluate(figs, spec, [iq_entry(hi * 1.5, failing=3)], CORNERS, VIEWS, full=True)
+    assert len(failures) == 1 and "out of date" in failures[0]
+    # the short form cannot count corners: only the worst value is held against the entry
+    _, failures = evaluate(figs, spec, [iq_entry(hi * 1.5, failing=1)], CORNERS, VIEWS)
+    assert failures == []
+
+
+def mc_records(values, name="iq", corner="typical", view="schematic"):
+    spec_rows = {r["name"]: r for r in spec["rows"]}
+    out = []
+    for k, v in enumerate(values):
+        for row in spec["rows"]:
+            if not row["binding"]:
+                continue
+            for fig in row["figures"]:
+                val = v if fig == name else inside(row)
+                out.append(dict(name=fig, value=val, unit=row["unit"], corner=corner, view=view, run=k,
+                                pvt=corner))
+    assert name in {f for r in spec_rows.values() for f in r["figures"]}
+    return out
+
+
+def mc_verdict(values, unmet=(), name="iq"):
+    stats = mc_stats(mc_records(values, name), spec)
+    return [s for s in stats if s["row"] == next(r["name"] for r in spec["rows"] if name in r["figures"])][0], \
+        judge_mc(stats, spec, list(unmet))
+
+
+@pytest.mark.parametrize("row_name", ["vout", "iq", "psrr_100k"])
+def test_monte_carlo_rule_each_side(row_name):
+    """No failing run and mean -/+ k sigma inside: holds; k sigma just past the limit, or one run
+    just past it, does not."""
+    row = next(r for r in spec["rows"] if r["name"] == row_name)
+    fig = row["figures"][0]
+    k = spec["monte_carlo"]["sigma_k"]
+    lo, hi = limit_of(row)
+    base = np.array([-1.0, 1.0] * 20)               # mean 0, sample sigma just over 1
+    sig = base.std(ddof=1)
+    for side, lim in (("low", lo), ("high", hi)):
+        if lim is None:
+            continue
+        sgn = -1 if side == "low" else 1
+        for scale, holds in ((0.99, True), (1.01, False)):
+            # mean + sgn * k sigma at scale x (distance to the limit)
+            d = 0.25 * scale_of(row)
+            vals = lim - sgn * d + base * (d / (k * sig)) * scale
+            s, failures = mc_verdict(vals, name=fig)
+            assert s["holds"] == holds, (side, scale, s)
+            assert (failures == []) == holds
+        one_out = np.full(40, lim - sgn * 0.25 * scale_of(row))
+        one_out[7] = lim + sgn * abs(lim) * 1e-3
+        s, failures = mc_verdict(one_out, name=fig)
+        assert not s["holds"] and s["failing"] == 1 and failures
+
+
+def test_monte_carlo_unmet_entry():
+    row = next(r for r in spec["rows"] if r["name"] == "iq")
+    _, hi = limit_of(row)
+    vals = np.full(40, hi * 0.5)
+    vals[3] = hi * 1.2
+    entry = dict(row="iq", view="schematic", where="mc", corner="typical", worst=hi * 1.2, failing=1, runs=40)
+    assert mc_verdict(vals, [entry])[1] == []
+    assert any("out of date" in f for f in mc_verdict(vals, [dict(entry, failing=2)])[1])
+    assert any("worse" in f for f in mc_verdict(vals, [dict(entry, worst=hi * 1.1)])[1])
+    # fewer runs than the entry's (CI's 40 of 500): only a worse value or more failing runs fail
+    assert mc_verdict(vals, [dict(entry, runs=500, failing=3, worst=hi * 1.3)])[1] == []
+    assert any("more than" in f for f in mc_verdict(vals, [dict(entry, runs=500, failing=0)])[1])
+    ok = np.full(40, hi * 0.5) + np.linspace(-1, 1, 40)
+    assert any("now holds" in f for f in mc_verdict(ok, [entry])[1])
+    assert mc_verdict(ok, [dict(entry, runs=500)])[1] == []
 
 
 def test_missing_figure_fails():
@@ -99,5 +198,6 @@ def test_missing_figure_fails():
 
 
 def test_unknown_row_in_unmet_list_fails():
-    _, failures = evaluate(all_passing(), spec, [dict(row="nonesuch", corner="typical", view="schematic")], CORNERS, VIEWS)
+    _, failures = evaluate(all_passing(), spec, [dict(row="nonesuch", corner="typical", view="schematic",
+                                                      where="corners")], CORNERS, VIEWS)
     assert any("nonesuch" in f for f in failures)

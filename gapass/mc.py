@@ -1,0 +1,162 @@
+"""Monte Carlo: the binding rows' benches under local mismatch, run after run with fixed seeds.
+
+Each corner's MOS, RES and CAP libraries are taken from the kit's local-mismatch sections (the
+corner's section name + spec.yaml's `monte_carlo.sections` suffix: mos_ff -> mos_ff_mismatch).
+Run k draws with `setseed seed_base + k` then `reset` (ngspice draws again at every reset; `set
+rndseed` does not reproduce), then runs the primary DC/AC benches (op, line, dropout, psrr_ac,
+loop_noload, loop_imax: bench.PRIMARY) with the same control lines and measurements as the
+corner sweep: at typical all of them, at a row's worst corner those of the rows it is worst for. Runs
+are cut into chunks of CHUNK, one ngspice process a chunk, so run k gives the same figures
+whatever the number of workers. Statistics and the verdict are in gapass.check (mc_stats).
+
+    python -m gapass.mc --netlist N --subckt T --size S --view V --runs R --corner NAME ... --out F
+    (--corner: a ci_corners name or a corner id; --worst: typical and the worst corner of every
+    binding row of this view in reports/<size>/worst_corners.yaml)
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from . import procs
+from .bench import PRIMARY, benches_for, dcac_control, dcac_deck, dcac_netlist, branch_chunks, plan, spec_settings
+from .design import SpecError, corner_id, load_spec
+from .runner import BatchJob, _ngspice, _parse, fresh_folder, report_errors, run_jobs, write_json
+
+CHUNK = 25          # runs per ngspice process
+
+
+class MCJob(BatchJob):
+    """Runs k0..k1-1 of one corner, one process."""
+
+    def __init__(self, folder, name, corner, runs, seed_base, decks_by_run):
+        self.folder, self.name, self.corner = Path(folder), name, corner
+        self.runs, self.seed_base, self.by_run = runs, seed_base, decks_by_run
+        self.decks = [dk for k in runs for dk in decks_by_run[k]]
+
+    def steps(self):
+        steps = []
+        for k in self.runs:
+            steps.append(f"* ---- run {k}\nsetseed {self.seed_base + k}\nreset")
+            for dk in self.by_run[k]:
+                dk.folder = self.folder / f"r{k}" / dk.bench
+                steps.append(dcac_control(dk, f"r{k}/{dk.bench}/"))
+        return steps
+
+    def run(self, kit):
+        try:
+            fresh_folder(self.folder)
+            first = self.decks[0]
+            net, nodes, names = dcac_netlist(Path(first.extra["netlist_path"]).read_text(), first.ctx["subckt"])
+            for dk in self.decks:
+                dk.ctx["branch_chunks"] = branch_chunks(names)
+            steps = self.steps()
+            for dk in self.decks:
+                dk.folder.mkdir(parents=True, exist_ok=True)
+            (self.folder / "dut.sp").write_text(net)
+            (self.folder / ".spiceinit").write_text(kit.spiceinit())
+            (self.folder / "deck.sp").write_text(dcac_deck(first, steps, "dut.sp", nodes, names, kit,
+                                                           first.ctx["corner"], f"{self.name} Monte Carlo"))
+            rc, log = _ngspice(self.folder, kit)
+        except procs.Stopped:
+            raise
+        except Exception as e:  # noqa: BLE001
+            return [(dk, None, f"{self.folder}: {type(e).__name__}: {e}") for dk in self.decks]
+        return [_parse(dk, self.folder, rc, log) for dk in self.decks]
+
+
+def mismatch_corner(c, suffix):
+    return dict(c, mos=c["mos"] + suffix, res=c["res"] + suffix, cap=c["cap"] + suffix)
+
+
+def plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec):
+    """MCJobs for `corners` ([(name, corner, row names or None for all)]), runs 0..runs-1 each."""
+    ss = spec_settings(spec)
+    mc = spec["monte_carlo"]
+    jobs = []
+    for name, c, rows in corners:
+        mcc = mismatch_corner(c, mc["sections"])
+        benches = PRIMARY if rows is None else benches_for([r for r in spec["rows"] if r["name"] in rows])
+        by_run = {}
+        for k in range(runs):
+            decks = plan(netlist, subckt, name, mcc, imax, view, workdir, ss, benches=benches)
+            for dk in decks:
+                dk.extra.update(pvt=corner_id(c), run=k)
+            by_run[k] = decks
+        for k0 in range(0, runs, CHUNK):
+            ks = list(range(k0, min(runs, k0 + CHUNK)))
+            folder = Path(workdir) / view / "mc" / name / f"runs_{ks[0]}_{ks[-1]}"
+            jobs.append(MCJob(folder, name, mcc, ks, int(mc["seed_base"]), by_run))
+    return jobs, ss
+
+
+def run_mc(netlist, subckt, corners, imax, view, workdir, runs, jobs, spec):
+    js, ss = plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec)
+    return run_jobs(js, jobs, ss, label=f"mc {view}")
+
+
+def worst_corners_of(size, view, spec):
+    """[(name, corner, rows)]: typical (every row) and the worst corner of each binding row of
+    `view` in the committed report (the rows it is worst for)."""
+    from .corners import load_report, parse_corner_id
+    rep = load_report(size)
+    typ = {k: v for k, v in spec["ci_corners"]["typical"].items() if k != "why"}
+    out = {corner_id(typ): ["typical", typ, None]}
+    for r in rep["rows"]:
+        if r["view"] == view and r["binding"]:
+            e = out.setdefault(r["corner"], [r["corner"], parse_corner_id(r["corner"], spec), []])
+            if e[2] is not None:
+                e[2].append(r["row"])
+    return [tuple(e) for e in out.values()]
+
+
+def main(argv=None):
+    procs.stop_on_signals()
+    ap = argparse.ArgumentParser(prog="python -m gapass.mc", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--subckt", required=True)
+    ap.add_argument("--size", required=True)
+    ap.add_argument("--view", required=True)
+    ap.add_argument("--runs", type=int, help="default: spec.yaml monte_carlo.runs")
+    ap.add_argument("--corner", action="append", default=[], help="ci_corners name or corner id")
+    ap.add_argument("--ci", action="store_true", help="monte_carlo.ci_corners and ci_runs")
+    ap.add_argument("--worst", action="store_true", help="typical and each binding row's worst corner")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--workdir")
+    ap.add_argument("--jobs", type=int, default=1)
+    a = ap.parse_args(argv)
+    try:
+        spec = load_spec()
+        mc = spec["monte_carlo"]
+        runs = a.runs or (mc["ci_runs"] if a.ci else mc["runs"])
+        from .corners import parse_corner_id
+        corners = []
+        ci = mc["ci_corners"] if a.ci else {}
+        for n in list(a.corner) + list(ci):
+            c = spec["ci_corners"].get(n)
+            c = {k: v for k, v in c.items() if k != "why"} if c else parse_corner_id(n, spec)
+            rows = ci.get(n)
+            corners.append((n, c, None if rows in (None, "all") else list(rows)))
+        if a.worst:
+            have = {corner_id(c) for _, c, _ in corners}
+            corners += [x for x in worst_corners_of(a.size, a.view, spec) if corner_id(x[1]) not in have]
+        if not corners:
+            ap.error("no corner: give --corner, --ci or --worst")
+        imax = spec["sizes"][a.size]["imax"]
+    except SpecError as e:
+        print(f"mc: {e}", file=sys.stderr)
+        return 1
+    print(f"mc: {a.view}: {runs} runs at " + ", ".join(f"{n} ({'all rows' if r is None else ', '.join(r)})"
+                                                      for n, _, r in corners), file=sys.stderr)
+    workdir = a.workdir or str(Path(a.out).parent / "run")
+    figs, errors = run_mc(Path(a.netlist).resolve(), a.subckt, corners, imax, a.view, workdir, runs,
+                          a.jobs, spec)
+    if errors:
+        report_errors(errors, "mc")
+        print(f"mc: FAILED: {len(errors)} deck(s); no figures written", file=sys.stderr)
+        return 1
+    write_json(a.out, figs)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

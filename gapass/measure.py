@@ -1,0 +1,198 @@
+"""Figures from what the decks write: readers of ngspice's text output, the loop-gain arithmetic
+(Middlebrook's T, crossover, gain margin), dropout from a sweep, a sine fit, and the comparison of
+each primary figure with its independent second measurement (CROSSCHECKS)."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .spicetext import BenchError
+
+PSRR_TRAN_PTS = 400        # resampling points per period of the sine fit
+
+
+def _complex_cols(path, n):
+    d = np.atleast_2d(np.loadtxt(path, skiprows=1))
+    if d.shape[1] != 1 + 2 * n:
+        raise BenchError(f"{path}: expected {1 + 2 * n} columns, found {d.shape[1]}")
+    return d[:, 0], [d[:, 1 + 2 * k] + 1j * d[:, 2 + 2 * k] for k in range(n)]
+
+
+def read_loop(folder, tag):
+    """(f, T) from the two runs: Tv = -v(ea)/v(pass) with the voltage probe, Ti = i_ea/i_pass with
+    the unit current injected into the pass-side node (i_ea = i(vprobe), i_pass = 1 - i_ea),
+    T = (Tv Ti - 1) / (Tv + Ti + 2); positive at DC for negative feedback."""
+    f, (va, vp, _) = _complex_cols(Path(folder) / f"lg_v_{tag}.txt", 3)
+    f2, (_, _, ia) = _complex_cols(Path(folder) / f"lg_i_{tag}.txt", 3)
+    if len(f) != len(f2) or not np.allclose(f, f2):
+        raise BenchError("loop gain runs have different frequency grids")
+    tv = -va / vp
+    ti = ia / (1.0 - ia)
+    return f, (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def crossover(f, t):
+    """(ugf, pm): first frequency where |T| falls through 1 (log-log interpolation), and
+    PM = 180 deg + phase(T) there, with the phase unwrapped from the lowest frequency. NaN if T
+    does not start above 1 or never falls to 1 in the sweep."""
+    mag = np.abs(t)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360.0 * np.round(ph[0] / 360.0)
+    if mag[0] <= 1.0:
+        return math.nan, math.nan
+    below = np.nonzero(mag <= 1.0)[0]
+    if len(below) == 0:
+        return math.nan, math.nan
+    k = below[0]
+    lf, lm = np.log10(f[k - 1:k + 1]), np.log10(mag[k - 1:k + 1])
+    x = (0.0 - lm[0]) / (lm[1] - lm[0])
+    ugf = 10 ** (lf[0] + x * (lf[1] - lf[0]))
+    phase = ph[k - 1] + x * (ph[k] - ph[k - 1])
+    return float(ugf), float(180.0 + phase)
+
+
+# --------------------------------------------------------------------------------------------
+# reading results
+# --------------------------------------------------------------------------------------------
+
+def gain_margin(f, t):
+    """-20 log10 |T| where the phase of T (unwrapped from the lowest frequency, 0 deg at DC for
+    negative feedback) first falls through -180 deg; log-frequency interpolation. NaN if the phase
+    never gets there in the sweep."""
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360.0 * np.round(ph[0] / 360.0)
+    past = np.nonzero(ph <= -180.0)[0]
+    if len(past) == 0 or past[0] == 0:
+        return math.nan
+    k = past[0]
+    x = (-180.0 - ph[k - 1]) / (ph[k] - ph[k - 1])
+    lm = np.log10(np.abs(t[k - 1:k + 1]))
+    return float(-20.0 * (lm[0] + x * (lm[1] - lm[0])))
+
+
+def _real_cols(path):
+    """wrdata text (wr_vecnames, wr_singlescale): column 0 is the scale (for .op, a copy of the
+    first vector), then one column per real vector."""
+    p = Path(path)
+    if not p.exists():
+        raise BenchError(f"{p.name} was not written")
+    d = np.atleast_2d(np.loadtxt(p, skiprows=1))
+    if not np.all(np.isfinite(d)):
+        raise BenchError(f"{p.name} holds non-finite values")
+    return d
+
+
+def _named(path):
+    """{vector name: column} of a wrdata file of real vectors (the scale column left out)."""
+    p = Path(path)
+    if not p.exists():
+        raise BenchError(f"{p.name} was not written")
+    names = p.read_text().splitlines()[0].split()
+    d = _real_cols(p)
+    if d.shape[1] != len(names):
+        raise BenchError(f"{p.name}: {len(names)} names, {d.shape[1]} columns")
+    return {n: d[:, k] for k, n in enumerate(names) if k > 0}
+
+
+def dropout_from_sweep(vin, vout, vin_nom, fall_pct):
+    """VIN - VOUT at the highest VIN (at or below vin_nom) where VOUT has fallen fall_pct % below
+    VOUT(vin_nom); linear interpolation between sweep points. NaN if it never falls that far."""
+    order = np.argsort(vin)[::-1]                       # descending VIN
+    vin, vout = np.asarray(vin)[order], np.asarray(vout)[order]
+    if not vin.min() <= vin_nom <= vin.max():
+        raise BenchError(f"the VIN sweep does not cover {vin_nom} V")
+    ref = float(np.interp(vin_nom, vin[::-1], vout[::-1]))
+    thr = ref * (1.0 - fall_pct / 100.0)
+    below = np.nonzero((vin <= vin_nom) & (vout < thr))[0]
+    if len(below) == 0:
+        return math.nan
+    k = below[0]
+    if vin[k - 1] > vin_nom:                            # fell right below nominal: no bracket above
+        v_hi, o_hi = vin_nom, ref
+    else:
+        v_hi, o_hi = vin[k - 1], vout[k - 1]
+    x = (o_hi - thr) / (o_hi - vout[k])
+    vx = v_hi + x * (vin[k] - v_hi)
+    return float(vx - thr)
+
+
+def sine_amplitude(t, y, freq, t0):
+    """Amplitude of the `freq` component of y(t) over the whole periods from t0 to the end,
+    by least squares on a uniform resampling (offset + sin + cos)."""
+    period = 1.0 / freq
+    n_per = int(math.floor((t[-1] - t0) / period + 1e-9))
+    if n_per < 1:
+        raise BenchError("transient shorter than one period")
+    tu = t0 + np.arange(n_per * PSRR_TRAN_PTS) * period / PSRR_TRAN_PTS
+    yu = np.interp(tu, t, y)
+    w = 2 * np.pi * freq * tu
+    a = np.column_stack([np.ones_like(tu), np.sin(w), np.cos(w)])
+    c, *_ = np.linalg.lstsq(a, yu, rcond=None)
+    return float(math.hypot(c[1], c[2]))
+
+
+def _printed(path):
+    """{name: value} from ngspice `print a b > file` lines (`name = value`)."""
+    p = Path(path)
+    if not p.exists():
+        raise BenchError(f"{p.name} was not written")
+    out = {}
+    for line in p.read_text().splitlines():
+        if "=" in line:
+            k, v = line.split("=", 1)
+            out[k.strip()] = float(v.split()[0])
+    return out
+
+
+def _db_atten(h):
+    return float(-20.0 * np.log10(np.abs(h)))
+
+
+# --------------------------------------------------------------------------------------------
+
+# (independent, primary, tolerance, unit of the tolerance): loose enough for the two methods'
+# numerical differences, tight enough to catch a factor of 2 or a swapped sign.
+CROSSCHECKS = [
+    ("iq_branches", "iq", 0.01, "rel"),
+    ("vout_noload_tran", "vout_noload", 0.5e-3, "V"),
+    ("psrr_100k_tran", "psrr_at_100k", 0.5, "dB"),
+    ("load_regulation_op", "load_regulation", 0.05, "mV"),
+    ("vout_imax_tran", "vout_imax", 0.5e-3, "V"),
+    ("dropout_op", "dropout", 3.0, "mV"),
+    ("psrr_100k_oct", "psrr_100k", 0.5, "dB"),
+    ("pm_noload_tian", "pm_noload", 1.0, "deg"),
+    ("ugf_noload_tian", "ugf_noload", 0.02, "rel"),
+    ("pm_imax_tian", "pm_imax", 1.0, "deg"),
+    ("ugf_imax_tian", "ugf_imax", 0.02, "rel"),
+    ("step_undershoot_g", "step_undershoot", 0.03, "rel"),
+    ("gm_noload_tian", "gm_noload", 0.5, "dB"),
+    ("gm_imax_tian", "gm_imax", 0.5, "dB"),
+    ("line_regulation_op", "line_regulation", 0.05, "mV"),
+]
+
+
+def crosscheck(figures):
+    """Disagreements between each independent measurement and its primary, per (corner, view):
+    a list of text lines, empty when all agree. A figure without value, or one of a pair without
+    the other, counts as a disagreement; a pair whose benches did not run at a corner (the full
+    sweep runs the transient benches only at some corners) is not compared there."""
+    val = {(f["name"], f["corner"], f["view"]): f["value"] for f in figures}
+    keys = sorted({(f["corner"], f["view"]) for f in figures})
+    bad = []
+    for corner, view in keys:
+        for sec, prim, tol, how in CROSSCHECKS:
+            if (sec, corner, view) not in val and (prim, corner, view) not in val:
+                continue
+            a, b = val.get((sec, corner, view)), val.get((prim, corner, view))
+            if a is None or b is None:
+                bad.append(f"{corner}/{view}: {sec} or {prim} not measured")
+                continue
+            err = abs(a - b) / max(abs(b), 1e-30) if how == "rel" else abs(a - b)
+            if err > tol:
+                bad.append(f"{corner}/{view}: {sec}={a:.6g} vs {prim}={b:.6g} ({how} {err:.3g} > {tol:g})")
+        p, pa = val.get(("psrr_100k", corner, view)), val.get(("psrr_at_100k", corner, view))
+        if p is not None and pa is not None and p > pa + 1e-9:
+            bad.append(f"{corner}/{view}: psrr_100k {p:.4g} above its own 100 kHz point {pa:.4g}")
+    return bad
+
+

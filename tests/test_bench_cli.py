@@ -20,7 +20,12 @@ def test_cli_writes_figures_for_named_corners(tmp_path):
     want = {n for r in SPEC["rows"] for n in r["figures"]}
     for c in corners:
         assert want <= {f["name"] for f in figs if f["corner"] == c and f["value"] is not None}
-    assert (tmp_path / "bench" / "schematic" / corners[0] / "op" / ".spiceinit").exists()
+    # the DC/AC benches of a library set run in one process with its own folder and .spiceinit;
+    # each corner's results in <batch>/<corner>/<bench>/, transient decks one folder each
+    batches = list((tmp_path / "bench" / "schematic" / "_batch").iterdir())
+    assert batches and all((b / ".spiceinit").exists() for b in batches)
+    assert any((b / corners[0] / "op" / "op_noload.txt").exists() for b in batches)
+    assert (tmp_path / "bench" / "schematic" / corners[0] / "step" / ".spiceinit").exists()
 
 
 def test_cli_refuses_an_unknown_corner(tmp_path, capsys):

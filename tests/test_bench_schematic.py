@@ -159,7 +159,8 @@ def test_crosscheck_catches_max_for_min_and_other_misreadings(bench_run):
         # max is within the cross-check's 0.5 dB of the min, and a max-for-min reading is no error
         # there; it must be caught at every corner where the band spreads more than 1 dB, and at
         # one corner at least.
-        f, re_, im = np.loadtxt(run / corner / "psrr_ac" / "psrr_sweep.txt", skiprows=1).T
+        sweep = next(run.glob(f"_batch/*/{corner}/psrr_ac/psrr_sweep.txt"))
+        f, re_, im = np.loadtxt(sweep, skiprows=1).T
         band = f <= SPEC_FPSRR * (1 + 1e-9)
         best = float(np.max(-20 * np.log10(np.hypot(re_, im)[band])))
         if best > v("psrr_100k") + 1.0:

@@ -79,9 +79,13 @@ def test_corner_table_matches_brief_and_kit():
         for kind in ("mos", "res", "cap", "temp_c", "vin"):
             assert c[kind] in spec["corner_table"][kind], (name, kind)
         assert c.get("why"), f"ci corner {name} has no reason written beside it"
-    assert {"typical", "slow_hot", "fast_cold"} <= set(spec["ci_corners"])
-    assert spec["ci_corners"]["slow_hot"]["vin"] == spec["supply"]["vin_min"]
-    assert spec["ci_corners"]["fast_cold"]["vin"] == spec["supply"]["vin_max"]
+    # the brief: typical and at least two extreme corners (the set itself is chosen from the data:
+    # tests/test_corners.py); here it reaches both ends of VIN and of temperature
+    assert "typical" in spec["ci_corners"] and len(spec["ci_corners"]) >= 3
+    cs = spec["ci_corners"].values()
+    assert {spec["supply"]["vin_min"], spec["supply"]["vin_max"]} <= {c["vin"] for c in cs}
+    t = spec["corner_table"]["temp_c"]
+    assert {min(t), max(t)} <= {c["temp_c"] for c in cs}
 
 
 @pytest.mark.parametrize("row,inside,past", [

@@ -2,13 +2,15 @@
 
 Flattened because hierarchical extraction names subcircuits after the PCells (rhigh, ...) and
 ngspice then fails on redefined .subckt. Magic writes .ext/.sim/.nodes into its working folder, so
-it runs in a folder of its own under outdir."""
+it runs in a folder of its own under outdir, emptied at the start of every run; the netlist is
+written there and moved to outdir only once checked, so a failed or stopped run leaves none."""
 import argparse
+import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from . import procs
 from .kit import find_kit
 
 SCRIPT = """\
@@ -41,15 +43,16 @@ class PexError(RuntimeError):
 
 def extract(gds, top, outdir):
     kit = find_kit()
-    outdir = Path(outdir)
-    run = outdir / "magic"
-    run.mkdir(parents=True, exist_ok=True)
-    out = outdir / f"{top}.pex.spice"
-    (run / "pex.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top, out=out.resolve()))
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), "pex.tcl"],
-                       cwd=run, capture_output=True, text=True, env=kit.env(), stdin=subprocess.DEVNULL)
-    (run / "magic.out").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or not out.exists():
+    outdir = Path(outdir).resolve()
+    final = outdir / f"{top}.pex.spice"
+    final.unlink(missing_ok=True)      # an earlier run's netlist must not outlive a failed run
+    run = procs.fresh_dir(outdir / "magic", "pex.tcl", [gds])
+    out = run / final.name
+    (run / "pex.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top, out=out))
+    rc, so, se = procs.run(["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc, "pex.tcl"],
+                           cwd=run, env=kit.env(), text=True)
+    (run / "magic.out").write_text(so + se)
+    if rc != 0 or not out.exists():
         raise PexError(f"magic extraction of {gds} failed; see {run / 'magic.out'}")
     text = out.read_text()
     m = re.search(rf"^\.subckt[ \t]+{re.escape(top)}\b([^\n]*)$", text, re.M | re.I)
@@ -59,10 +62,12 @@ def extract(gds, top, outdir):
     missing = [p for p in ("VIN", "VOUT", "VREF", "VSS") if p not in pins]
     if missing:
         raise PexError(f"{out}: extracted subckt lacks pins {missing} (has {pins})")
-    return out
+    os.replace(out, final)
+    return final
 
 
 def main(argv=None):
+    procs.stop_on_signals()
     ap = argparse.ArgumentParser(description="Magic R+C extraction (flattened)")
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)

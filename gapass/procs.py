@@ -9,14 +9,19 @@ callers write results under a temporary name and rename them when whole.
 """
 import atexit
 import os
+import shutil
 import signal
 import subprocess
 import sys
 import threading
+from pathlib import Path
 
 _live = {}                 # pid -> Popen, for every session started and not yet reaped
-_lock = threading.Lock()
+# re-entrant: the signal handler runs in the main thread, possibly while it holds this lock
+_lock = threading.RLock()
 _stopping = threading.Event()
+_signals = []              # the signals that asked for the stop
+_starting = threading.local()   # .on while this thread is between fork and registering the tool
 
 
 class Stopped(RuntimeError):
@@ -42,15 +47,21 @@ def run(cmd, cwd=None, env=None, stdout=None, stderr=None, timeout=None, text=Fa
     """Run cmd in a session of its own; return (returncode, stdout, stderr). The returncode is the
     string "hung" when `timeout` (a watchdog, s) ran out and the session was killed. stdout /
     stderr: None to capture, or an open file."""
-    if _stopping.is_set():
-        raise Stopped("stopped: not starting " + str(cmd[0]))
+    _check_stop("not starting " + str(cmd[0]))
     cap_out = subprocess.PIPE if stdout is None else stdout
     cap_err = subprocess.PIPE if stderr is None else stderr
-    p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, env=env, stdout=cap_out, stderr=cap_err,
-                         stdin=subprocess.DEVNULL, start_new_session=True, text=text)
-    with _lock:
-        _live[p.pid] = p
+    # A signal landing between fork and registration would leave a tool nobody kills: the handler
+    # only marks the stop there, and the stop is acted on once the tool is registered.
+    _starting.on = True
     try:
+        p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, env=env, stdout=cap_out, stderr=cap_err,
+                             stdin=subprocess.DEVNULL, start_new_session=True, text=text)
+        with _lock:
+            _live[p.pid] = p
+    finally:
+        _starting.on = False
+    try:
+        _check_stop("stopped while starting " + str(cmd[0]))
         try:
             out, err = p.communicate(timeout=timeout)
             rc = p.returncode
@@ -58,14 +69,23 @@ def run(cmd, cwd=None, env=None, stdout=None, stderr=None, timeout=None, text=Fa
             _killpg(p.pid)
             out, err = p.communicate()
             rc = "hung"
-        # the tool has exited; anything it left behind in its session goes too
-        _killpg(p.pid)
     finally:
+        # whether the tool exited, hung or this thread is unwinding (Ctrl-C under pytest, a stop):
+        # the session goes, with anything the tool left behind in it
+        _killpg(p.pid)
+        p.wait()
         with _lock:
             _live.pop(p.pid, None)
-    if _stopping.is_set():
-        raise Stopped("stopped while running " + str(cmd[0]))
+    _check_stop("stopped while running " + str(cmd[0]))
     return rc, out, err
+
+
+def _check_stop(what):
+    if not _stopping.is_set():
+        return
+    if _signals and threading.current_thread() is threading.main_thread():
+        raise SystemExit(128 + _signals[0])
+    raise Stopped(what)
 
 
 def stopping():
@@ -73,10 +93,12 @@ def stopping():
 
 
 def _on_signal(signum, frame):
+    _signals.append(signum)
     _stopping.set()
     kill_all()
-    name = signal.Signals(signum).name
-    print(f"gapass: {name}: stopped every tool it had started", file=sys.stderr)
+    print(f"gapass: {signal.Signals(signum).name}: stopped every tool it had started", file=sys.stderr)
+    if getattr(_starting, "on", False):
+        return             # run() raises once its tool is registered (and killed)
     # exit status as a shell reports a death by that signal; make then deletes the target
     raise SystemExit(128 + signum)
 
@@ -86,3 +108,32 @@ def stop_on_signals():
     for s in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP):
         signal.signal(s, _on_signal)
     atexit.register(kill_all)
+
+
+def fresh_dir(d, sign, inputs=()):
+    """Make run folder d empty (creating it), so that nothing of an earlier run (a killed run's
+    log, a stale report) can be read as this run's. Only a folder that is empty or holds `sign`
+    (the file this step writes in it) is emptied, and none that holds an input: a mistyped
+    --outdir must not wipe a source or build tree."""
+    d = Path(d).resolve()
+    if d.exists() and any(d.iterdir()):
+        if not (d / sign).exists():
+            raise RuntimeError(f"{d} is not empty and holds no {sign}: not a run folder of this "
+                               "step, so it is not emptied; remove it or name another folder")
+        for f in inputs:
+            if d in Path(f).resolve().parents:
+                raise RuntimeError(f"run folder {d} holds the input {f}; name another folder")
+        for f in d.iterdir():
+            shutil.rmtree(f) if f.is_dir() and not f.is_symlink() else f.unlink()
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def write_whole(path, text):
+    """Write text to path under a temporary name and rename it when whole: a stopped run leaves
+    no file that looks complete."""
+    path = Path(path)
+    part = path.with_name(path.name + ".part")
+    part.write_text(text)
+    os.replace(part, path)
+    return path

@@ -2,17 +2,17 @@
 
 The verdict is read from the output files, never from exit codes: run_drc.py exits 1 on any
 violation and run_lvs.py exits 0 on a mismatch. Every run gets its own folder with its own
-TMPDIR and KLAYOUT_HOME, so parallel runs do not share KLayout's scratch files."""
+TMPDIR and KLAYOUT_HOME, so parallel runs do not share KLayout's scratch files. The folder is
+emptied at the start of every run: a killed run's log or report must not be read as this run's."""
 import argparse
 import json
 import os
-import signal
-import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from . import procs
 from .kit import find_kit
 
 
@@ -25,23 +25,17 @@ def _python():
         return os.environ.get("PYTHON_EXE", "python3")
 
 
-def _run(cmd, outdir, log_name, watchdog=None):
-    outdir = Path(outdir)
+def _run(cmd, outdir, log_name, inputs, watchdog=None):
+    """Run a kit runner in outdir, emptied first; returns (exit code or "hung", seconds)."""
+    outdir = procs.fresh_dir(outdir, log_name, inputs)
     tmp = outdir / "tmp"
-    tmp.mkdir(parents=True, exist_ok=True)
+    tmp.mkdir()
     env = find_kit().env()
     env.update(TMPDIR=str(tmp), KLAYOUT_HOME=str(tmp))
     t0 = time.monotonic()
     with open(outdir / log_name, "w") as log:
-        # its own session, so that a hung runner is stopped with the klayout processes it started
-        proc = subprocess.Popen([str(c) for c in cmd], cwd=outdir, env=env, stdout=log,
-                                stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            rc = proc.wait(timeout=watchdog)
-        except subprocess.TimeoutExpired:
-            os.killpg(proc.pid, signal.SIGKILL)
-            proc.wait()
-            rc = "hung"
+        # a session of its own: a hung or stopped runner goes with the klayout processes it started
+        rc, _, _ = procs.run(cmd, cwd=outdir, env=env, stdout=log, stderr=log, timeout=watchdog)
     return rc, time.monotonic() - t0
 
 
@@ -82,20 +76,18 @@ def drc(gds, outdir, topcell=None, threads=3):
     its default is all cores)."""
     kit = find_kit()
     gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
-    outdir.mkdir(parents=True, exist_ok=True)
     cmd = [_python(), kit.drc_runner, f"--path={gds}", f"--run_dir={outdir}", "--no_density",
            f"--density_thr={threads}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     for attempt in range(1, DRC_ATTEMPTS + 1):
-        for old in [*outdir.glob("*.lyrdb"), *outdir.glob("*.log")]:
-            old.unlink()       # a stale report must not be read as this run's verdict
-        rc, secs = _run(cmd, outdir, "drc.log", watchdog=DRC_WATCHDOG_S)
+        rc, secs = _run(cmd, outdir, "drc.log", [gds], watchdog=DRC_WATCHDOG_S)
         problem = _drc_incomplete(outdir, rc)
         if problem is None:
             break
         if attempt == DRC_ATTEMPTS:
             raise RuntimeError(f"{problem} in each of {DRC_ATTEMPTS} runs; see {outdir}")
+        print(f"DRC run {attempt}: {problem}; running it once more", file=sys.stderr)
     # The runner writes one .lyrdb per deck and a merged *_full.lyrdb; read the merged one if present.
     reports = sorted(outdir.glob("*_full.lyrdb")) or sorted(outdir.glob("*.lyrdb"))
     by_rule = {}
@@ -157,13 +149,10 @@ def lvs(gds, cdl, outdir, topcell=None):
     """Kit LVS of gds against the CDL netlist. Returns match, report (.lvsdb), detail."""
     kit = find_kit()
     gds, cdl, outdir = Path(gds).resolve(), Path(cdl).resolve(), Path(outdir).resolve()
-    outdir.mkdir(parents=True, exist_ok=True)
-    for old in outdir.glob("*.lvsdb"):
-        old.unlink()
     cmd = [_python(), kit.lvs_runner, f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={outdir}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    rc, secs = _run(cmd, outdir, "lvs.log")
+    rc, secs = _run(cmd, outdir, "lvs.log", [gds, cdl])
     reports = sorted(outdir.glob("*.lvsdb"))
     if not reports:
         return dict(match=False, report=None, seconds=round(secs, 1),
@@ -175,6 +164,7 @@ def lvs(gds, cdl, outdir, topcell=None):
 def main(argv=None):
     """CLI: `drc --gds G --outdir D`, `lvs --gds G --cdl C --outdir D` (the Makefile's spelling;
     positional GDS/CDL and --out also work). Exit 1 on a violation or mismatch."""
+    procs.stop_on_signals()
     ap = argparse.ArgumentParser(prog="python -m gapass.signoff",
                                  description="Kit DRC / LVS with the verdict read from the reports.")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -192,7 +182,7 @@ def main(argv=None):
         ap.error("a GDS is needed (--gds)")
     if a.cmd == "drc":
         r = drc(gds, a.outdir, a.topcell)
-        (Path(a.outdir) / "result.json").write_text(json.dumps(r, indent=1, default=str))
+        procs.write_whole(Path(a.outdir) / "result.json", json.dumps(r, indent=1, default=str))
         print(f"DRC {'clean' if r['violations'] == 0 else 'FAIL'}: {r['violations']} violation(s) "
               f"in {r['seconds']} s; report {r['report']}")
         for rule, n in sorted(r["by_rule"].items()):
@@ -202,7 +192,7 @@ def main(argv=None):
     if not cdl:
         ap.error("a CDL netlist is needed (--cdl)")
     r = lvs(gds, cdl, a.outdir, a.topcell)
-    (Path(a.outdir) / "result.json").write_text(json.dumps(r, indent=1, default=str))
+    procs.write_whole(Path(a.outdir) / "result.json", json.dumps(r, indent=1, default=str))
     print(f"LVS {'match' if r['match'] else 'MISMATCH'} in {r['seconds']} s: {r['detail']}; report {r['report']}")
     return 0 if r["match"] else 1
 

@@ -2,11 +2,12 @@
 one pass unit (LVS), one divider segment drawn 20 % long (the VOUT row on the extracted view)."""
 import pytest
 
-from gapass import bench, layout, pex, signoff
+from gapass import layout, pex, signoff
 from gapass.check import evaluate
 from gapass.design import default_size, load_spec
 from gapass.flow import netlist
 from gapass.ldo import Ldo
+from gapass.runner import run_corners
 
 SIZE = default_size()
 TOP = Ldo(SIZE).name
@@ -45,9 +46,8 @@ def vout_table(tmp_path, fault):
     """VOUT at no load and Imax on the extracted view of a (faulty) layout, at the typical corner."""
     ext = pex.extract(build(tmp_path, fault), TOP, tmp_path)
     corner = spec["ci_corners"]["typical"]
-    decks = [d for d in bench.plan(ext, TOP, "typical", corner, spec["sizes"][SIZE]["imax"], "extracted",
-                                   tmp_path / "bench") if d.bench == "op"]
-    figures = bench.run_decks(decks, jobs=1)
+    figures, _ = run_corners(ext, TOP, [("typical", corner)], spec["sizes"][SIZE]["imax"], "extracted",
+                             tmp_path / "bench", benches=["op"])
     table, _ = evaluate(figures, spec, [], ["typical"], ["extracted"])
     return [e for e in table if e["row"] == "vout"]
 

@@ -4,8 +4,9 @@ from gapass.kit import KitError, find_kit
 
 
 def test_unknown_kit_is_nokit():
-    with pytest.raises(KitError, match=r"^nokit"):
-        find_kit("sky130A")
+    with pytest.raises(KitError, match=r"^nokit") as e:
+        find_kit("nokit")
+    assert "'nokit'" in str(e.value)       # the name asked for, not only the prefix
 
 
 def test_missing_kit_is_nokit(tmp_path):

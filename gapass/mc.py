@@ -22,7 +22,7 @@ from .bench import PRIMARY, benches_for, dcac_control, dcac_deck, dcac_netlist, 
 from .design import SpecError, corner_id, load_spec
 from .runner import BatchJob, _ngspice, _parse, fresh_folder, report_errors, run_jobs, write_json
 
-CHUNK = 25          # runs per ngspice process
+CHUNK = 10          # runs per ngspice process: the start-up (~0.2 s) is small beside 10 runs
 
 
 class MCJob(BatchJob):

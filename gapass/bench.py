@@ -29,7 +29,7 @@ step_undershoot_g (VCCS load step, its own time step, ngspice meas).
 
 Loop gain: Middlebrook double injection at the EA-to-pass break (spicetext.split_gate); the pass
 gates and the Miller capacitor stay on the pass side, so the break gives the regulation loop.
-Gain margin: -|T| in dB where the phase of T first reaches -180 deg.
+Gain margin: -|T| in dB where the phase of T first comes within 1 deg of -180 (measure.GM_PHASE).
 
     python -m gapass.bench --netlist F --subckt NAME --corner typical [--corner slow_hot ...]
                            --view schematic --out figures.json [--jobs N] [--per-deck]
@@ -49,7 +49,7 @@ from .design import ROOT, SpecError, load_spec
 from .spicetext import (BENCH_NODE, BRK_EA, PIN_NAMES, VINB, BenchError, Element, Subckt, clusters,  # noqa: F401
                         dut_nodes, logical_lines, parse_element, read_subckt, spice_number, split_gate,
                         split_vin)
-from .measure import (CROSSCHECKS, _complex_cols, _db_atten, _named, _printed, _real_cols,  # noqa: F401
+from .measure import (CROSSCHECKS, GM_PHASE, _complex_cols, _db_atten, _named, _printed, _real_cols,  # noqa: F401
                       crosscheck, crossover, dropout_from_sweep, gain_margin, read_loop, sine_amplitude)
 
 TEMPLATES = Path(__file__).resolve().parent / "benches"
@@ -137,7 +137,8 @@ def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", 
     run 2, current source only: A, C the same. T = X / (1 - X), X = 2 (A D - B C) - A + D
     (Tian's "loop gain" is -T). Writes T (tian_t_<tag>.txt), `ugf pm t_dc` (tian_<tag>.txt) and,
     on a line of its own, `gm f180`: |T| = 1 falling and the phase -180 deg falling, read by meas
-    (linear interpolation), PM = 180 + continuous phase of T at |T| = 1, GM = -dB |T| at -180."""
+    (linear interpolation), PM = 180 + continuous phase of T at |T| = 1, GM = -dB |T| where the
+    phase first reaches measure.GM_PHASE."""
     ac = f"ac dec {ppd} {fmin:g} {fmax:g}"
     return "\n".join([
         "destroy all",
@@ -155,7 +156,7 @@ def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", 
         f"wrdata {out}tian_t_{tag}.txt tian_t",
         "set numdgt = 12",
         f"print ugf pm t_dc > {out}tian_{tag}.txt",
-        "meas ac f180 when tian_ph=-180 fall=1",
+        f"meas ac f180 when tian_ph={GM_PHASE:g} fall=1",
         "meas ac t180 find tian_mag at=f180",
         "let gm = -20 * log10(t180)",
         f"print gm f180 >> {out}tian_{tag}.txt",

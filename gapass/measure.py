@@ -55,17 +55,25 @@ def crossover(f, t):
 # reading results
 # --------------------------------------------------------------------------------------------
 
-def gain_margin(f, t):
+# Gain margin is read where the phase of T first comes within 1 deg of -180 (not at -180 itself):
+# the extracted loop's phase can graze -180 near the local loop's resonance (-179.9 deg on one
+# grid, -180.2 on another at ff, res_typ, -40 C), and a margin read at -180 then jumps to a later
+# crossing 6 dB away depending on the grid. At a normal crossing the 1 deg costs a few hundredths
+# of a dB; at a graze it reads the graze on any grid. Tian's bench uses the same phase.
+GM_PHASE = -179.0
+
+
+def gain_margin(f, t, phase=GM_PHASE):
     """-20 log10 |T| where the phase of T (unwrapped from the lowest frequency, 0 deg at DC for
-    negative feedback) first falls through -180 deg; log-frequency interpolation. NaN if the phase
+    negative feedback) first falls through `phase`; log-frequency interpolation. NaN if the phase
     never gets there in the sweep."""
     ph = np.degrees(np.unwrap(np.angle(t)))
     ph -= 360.0 * np.round(ph[0] / 360.0)
-    past = np.nonzero(ph <= -180.0)[0]
+    past = np.nonzero(ph <= phase)[0]
     if len(past) == 0 or past[0] == 0:
         return math.nan
     k = past[0]
-    x = (-180.0 - ph[k - 1]) / (ph[k] - ph[k - 1])
+    x = (phase - ph[k - 1]) / (ph[k] - ph[k - 1])
     lm = np.log10(np.abs(t[k - 1:k + 1]))
     return float(-20.0 * (lm[0] + x * (lm[1] - lm[0])))
 
@@ -173,16 +181,17 @@ CROSSCHECKS = [
 
 def crosscheck(figures):
     """Disagreements between each independent measurement and its primary, per (corner, view):
-    a list of text lines, empty when all agree. A figure without value, or one of a pair without
-    the other, counts as a disagreement; a pair whose benches did not run at a corner (the full
-    sweep runs the transient benches only at some corners) is not compared there."""
+    a list of text lines, empty when all agree. A figure without value, or a second measurement
+    without its primary, counts as a disagreement; a pair whose second bench did not run at a
+    corner (the full sweep runs the transient benches only at some corners) is not compared
+    there (test_build holds every figure present at every CI corner)."""
     val = {(f["name"], f["corner"], f["view"]): f["value"] for f in figures}
     keys = sorted({(f["corner"], f["view"]) for f in figures})
     bad = []
     for corner, view in keys:
         for sec, prim, tol, how in CROSSCHECKS:
-            if (sec, corner, view) not in val and (prim, corner, view) not in val:
-                continue
+            if (sec, corner, view) not in val:
+                continue        # its bench did not run here (a sweep runs transients at some corners)
             a, b = val.get((sec, corner, view)), val.get((prim, corner, view))
             if a is None or b is None:
                 bad.append(f"{corner}/{view}: {sec} or {prim} not measured")

@@ -168,7 +168,9 @@ def plan_jobs(netlist, subckt, corners, imax, view, workdir, ss, batched=True, b
             jobs += [DeckJob(dk) for dk in dc]
         jobs += [DeckJob(dk) for dk in decks if dk.bench not in DCAC]
     for (mos, res, cap), items in batches.items():
-        folder = Path(workdir) / view / "_batch" / f"{mos}_{res}_{cap}"
+        # named by its libraries and its first corner: another batch of the same libraries run
+        # into the same workdir (other corners) does not empty this one's folder
+        folder = Path(workdir) / view / "_batch" / f"{mos}_{res}_{cap}.{items[0][0]}"
         jobs.insert(0, BatchJob(folder, [(n, c) for n, c, _ in items], {n: d for n, _, d in items}))
     return jobs
 

@@ -2,7 +2,7 @@
 
 For each netlist (schematic, then extracted view) the DC/AC benches (bench.DCAC) run at the same 20
 corners two ways on the same number of worker processes: batched (one ngspice process per library
-set, every corner of that set in it: the way `make corners` sweeps) and per deck (one ngspice
+set and temperature, every VIN corner of it in it: the way `make corners` sweeps) and per deck (one ngspice
 process per bench and corner). Each way's wall time (time.monotonic) and core-seconds (user + sys
 of the ngspice children, getrusage(RUSAGE_CHILDREN) around the run; procs.run waits for every
 child, so each one is counted) are printed with the ratios per-deck / batched, and beside them

@@ -1,8 +1,8 @@
 """Running bench decks: one ngspice process per deck, or one per batch of corners.
 
 A batch is every DC/AC bench at every corner that shares the model libraries (MOS, RES, CAP
-sections) in one view: one process, `option temp` and `alter vvin` between corners, each corner's
-files in <batch>/<corner>/<bench>/. Transient decks always run one per process.
+sections) and temperature in one view: one process, `alter vvin` between corners (and `option
+temp` where a batch spans temperatures), each corner's files in <batch>/<corner>/<bench>/. Transient decks always run one per process.
 
 Workers: `jobs` processes at once, one ngspice thread each (.spiceinit), one run folder each,
 emptied before the run. A progress line goes to stderr (processes and corners done, failures so
@@ -163,11 +163,14 @@ def plan_jobs(netlist, subckt, corners, imax, view, workdir, ss, batched=True, b
             dk.extra["pvt"] = corner_id(c)
         dc = [dk for dk in decks if dk.bench in DCAC]
         if batched and dc:
-            batches.setdefault((c["mos"], c["res"], c["cap"]), []).append((name, c, dc))
+            # a batch per library set and temperature: the VIN corners share the benches that
+            # sweep VIN; more batches than one per library set keep every worker busy (a process
+            # start costs ~0.2 s against ~2-5 s of analyses a corner)
+            batches.setdefault((c["mos"], c["res"], c["cap"], c["temp_c"]), []).append((name, c, dc))
         else:
             jobs += [DeckJob(dk) for dk in dc]
         jobs += [DeckJob(dk) for dk in decks if dk.bench not in DCAC]
-    for (mos, res, cap), items in batches.items():
+    for (mos, res, cap, _), items in batches.items():
         # named by its libraries and its first corner: another batch of the same libraries run
         # into the same workdir (other corners) does not empty this one's folder
         folder = Path(workdir) / view / "_batch" / f"{mos}_{res}_{cap}.{items[0][0]}"

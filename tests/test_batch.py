@@ -24,7 +24,7 @@ def test_batched_and_per_deck_agree(tmp_path):
     ldo = Ldo(SIZE)
     net = tmp_path / f"{ldo.name}.sp"
     net.write_text(ldo.spice())
-    # same libraries, different temperature and VIN: one batch that moves both
+    # same libraries, different temperature and VIN
     corners = [dict(mos="mos_tt", res="res_typ", cap="cap_typ", temp_c=27, vin=1.2),
                dict(mos="mos_tt", res="res_typ", cap="cap_typ", temp_c=125, vin=1.32)]
     corners = [(corner_id(c), c) for c in corners]
@@ -37,7 +37,11 @@ def test_batched_and_per_deck_agree(tmp_path):
         js = plan_jobs(net, ldo.name, corners, imax, "schematic", tmp_path / way, ss,
                        batched=way == "batched", benches=list(DCAC))
         if way == "batched":
-            assert len(js) == 1 and isinstance(js[0], BatchJob)
+            # one batch per library set and temperature; joined here into one process that moves
+            # temperature (option temp) and VIN (alter) between its corners
+            assert len(js) == 2 and all(isinstance(j, BatchJob) for j in js)
+            js = [BatchJob(js[0].folder.with_name("joined"), js[0].corners + js[1].corners,
+                           {**js[0].by_corner, **js[1].by_corner})]
         else:
             assert len(js) == len(corners) * len(DCAC) and all(isinstance(j, DeckJob) for j in js)
         f, errors = run_jobs(js, 2, ss, label=f"test {way}")

@@ -18,9 +18,9 @@ import sys
 from pathlib import Path
 
 from . import procs
-from .bench import PRIMARY, benches_for, dcac_control, dcac_deck, dcac_netlist, branch_chunks, plan, spec_settings
+from .bench import PRIMARY, benches_for, dcac_control, plan, spec_settings
 from .design import SpecError, corner_id, load_spec
-from .runner import BatchJob, _ngspice, _parse, fresh_folder, report_errors, run_jobs, write_json
+from .runner import BatchJob, report_errors, run_jobs, write_json
 
 CHUNK = 10          # runs per ngspice process: the start-up (~0.2 s) is small beside 10 runs
 
@@ -42,26 +42,8 @@ class MCJob(BatchJob):
                 steps.append(dcac_control(dk, f"r{k}/{dk.bench}/"))
         return steps
 
-    def run(self, kit):
-        try:
-            fresh_folder(self.folder)
-            first = self.decks[0]
-            net, nodes, names = dcac_netlist(Path(first.extra["netlist_path"]).read_text(), first.ctx["subckt"])
-            for dk in self.decks:
-                dk.ctx["branch_chunks"] = branch_chunks(names)
-            steps = self.steps()
-            for dk in self.decks:
-                dk.folder.mkdir(parents=True, exist_ok=True)
-            (self.folder / "dut.sp").write_text(net)
-            (self.folder / ".spiceinit").write_text(kit.spiceinit())
-            (self.folder / "deck.sp").write_text(dcac_deck(first, steps, "dut.sp", nodes, names, kit,
-                                                           first.ctx["corner"], f"{self.name} Monte Carlo"))
-            rc, log = _ngspice(self.folder, kit)
-        except procs.Stopped:
-            raise
-        except Exception as e:  # noqa: BLE001
-            return [(dk, None, f"{self.folder}: {type(e).__name__}: {e}") for dk in self.decks]
-        return [_parse(dk, self.folder, rc, log) for dk in self.decks]
+    def header(self):
+        return self.corner, f"{self.name} Monte Carlo"
 
 
 def mismatch_corner(c, suffix):

@@ -117,6 +117,10 @@ class BatchJob:
                     dk.folder = self.folder / (lead if dk.per_temp else name) / dk.bench
         return steps
 
+    def header(self):
+        """(corner of the deck's libraries and first temperature, the name its title gives)."""
+        return self.corners[0][1], f"batch of {len(self.corners)} corners"
+
     def run(self, kit):
         try:
             fresh_folder(self.folder)
@@ -128,11 +132,10 @@ class BatchJob:
             steps = self.steps()
             for dk in self.decks:
                 dk.folder.mkdir(parents=True, exist_ok=True)
-            name0, c0 = self.corners[0]
             (self.folder / "dut.sp").write_text(net)
             (self.folder / ".spiceinit").write_text(kit.spiceinit())
-            (self.folder / "deck.sp").write_text(dcac_deck(first, steps, "dut.sp", nodes, names, kit, c0,
-                                                           f"batch of {len(self.corners)} corners"))
+            (self.folder / "deck.sp").write_text(dcac_deck(first, steps, "dut.sp", nodes, names, kit,
+                                                           *self.header()))
             rc, log = _ngspice(self.folder, kit)
         except procs.Stopped:
             raise

@@ -53,3 +53,15 @@ def test_independent_measurements_agree_in_both_views():
 
 def test_check_table_has_no_failure():
     assert load("check.json")["failures"] == []
+
+
+def test_ci_monte_carlo_ran_at_its_corners_with_fixed_runs():
+    mc = spec["monte_carlo"]
+    for view in ("schematic", "extracted"):
+        recs = load(f"mc_ci_{view}.json")
+        assert {r["corner"] for r in recs} == set(mc["ci_corners"])
+        for corner in mc["ci_corners"]:
+            runs = {r["run"] for r in recs if r["corner"] == corner}
+            assert runs == set(range(mc["ci_runs"])), (view, corner)
+        assert all(r["value"] is not None for r in recs)
+    assert load("check.json")["mc"], "the check did not judge the Monte Carlo runs"

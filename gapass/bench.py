@@ -29,7 +29,7 @@ step_undershoot_g (VCCS load step, its own time step, ngspice meas).
 
 Loop gain: Middlebrook double injection at the EA-to-pass break (spicetext.split_gate); the pass
 gates and the Miller capacitor stay on the pass side, so the break gives the regulation loop.
-Gain margin: -|T| in dB where the phase of T first comes within 1 deg of -180 (measure.GM_PHASE).
+Gain margin: -|T| in dB where the phase of T first comes within 1 deg of -180 (loopgain.GM_PHASE).
 
     python -m gapass.bench --netlist F --subckt NAME --corner typical [--corner slow_hot ...]
                            --view schematic --out figures.json [--jobs N] [--per-deck]
@@ -49,15 +49,14 @@ from .design import ROOT, SpecError, load_spec
 from .spicetext import (BENCH_NODE, BRK_EA, PIN_NAMES, VINB, BenchError, Element, Subckt, clusters,  # noqa: F401
                         dut_nodes, logical_lines, parse_element, read_subckt, spice_number, split_gate,
                         split_vin)
-from .measure import (CROSSCHECKS, GM_PHASE, _complex_cols, _db_atten, _named, _printed, _real_cols,  # noqa: F401
-                      crosscheck, crossover, dropout_from_sweep, gain_margin, read_loop, sine_amplitude)
+from .measure import (CROSSCHECKS, _complex_cols, _db_atten, _named, _printed, _real_cols,  # noqa: F401
+                      crosscheck, dropout_from_sweep, sine_amplitude)
+from .loopgain import (AC_FMIN, AC_PPD, GM_PHASE, LOOP_FMAX, TIAN_PPD, crossover, gain_margin,  # noqa: F401
+                       middlebrook_control, read_loop, tian_control)
 
 TEMPLATES = Path(__file__).resolve().parent / "benches"
 
 # Bench resolution (not spec limits): sweep densities, transient lengths and steps.
-AC_PPD = 20                # points per decade
-AC_FMIN = 1.0              # Hz: "from 1 Hz (or DC)"
-LOOP_FMAX = 10e9           # Hz
 DC_LOAD_POINTS = 50        # load sweep steps 0..Imax
 LINE_POINTS = 24           # VIN sweep steps vin_min..vin_max (line regulation)
 STEP_T0 = 0.2e-6           # load step starts here (s); the deck starts from the .op
@@ -77,7 +76,6 @@ DROPOUT_OP_ITER = 9        # bisection steps on .op points (0.5 V bracket -> ~1 
 PSRR_OCT_PPO = 10          # second PSRR: points per octave, the grid ending on the PSRR frequency
 PSRR_OCT_MAG = 0.5         # and the ripple source's AC magnitude / phase (not a unit source)
 PSRR_OCT_PHASE = 180
-TIAN_PPD = 32              # Tian loop gain: its own grid (Middlebrook's is AC_PPD)
 STEPG_T_ON = 0.1e-6        # second load step (VCCS): rising edge here,
 STEPG_HOLD = 0.8e-6        # Imax held this long after the ramp, then the falling edge
 STEPG_AFTER = 0.15e-6      # and this long after the falling ramp (its overshoot peaks near the ramp end)
@@ -103,64 +101,10 @@ _DECK_FIGS = {"op": ["vout_noload", "vout_imax", "iq", "load_regulation", "load_
               "psrr_tran": ["psrr_100k_tran"], "step_g": ["step_undershoot_g", "vout_imax_tran"]}
 
 
-# --------------------------------------------------------------------------------------------
-# loop-gain control lines
-# --------------------------------------------------------------------------------------------
-
 def benches_for(rows):
     """The primary benches that measure the given spec rows (dicts with `figures`)."""
     want = {f for r in rows for f in r["figures"]}
     return [b for b in PRIMARY if want & set(_DECK_FIGS[b])]
-
-
-def middlebrook_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=AC_PPD, vprobe="vprobe", iinj="iinj",
-                        ea_node="brk_ea", pass_node="brk_p", out=""):
-    """ngspice .control lines for the two .ac runs. The deck must hold
-    `Vprobe <pass_node> <ea_node> DC 0 AC 1` and `Iinj 0 <pass_node> DC 0 AC 0`; both AC
-    magnitudes are 0 again afterwards."""
-    vecs = f"v({ea_node}) v({pass_node}) i({vprobe})"
-    return "\n".join([
-        "destroy all", f"alter {vprobe} acmag=1", f"alter {iinj} acmag=0",
-        f"ac dec {ppd} {fmin:g} {fmax:g}", f"wrdata {out}lg_v_{tag}.txt {vecs}",
-        "destroy all", f"alter {vprobe} acmag=0", f"alter {iinj} acmag=1",
-        f"ac dec {ppd} {fmin:g} {fmax:g}", f"wrdata {out}lg_i_{tag}.txt {vecs}",
-        f"alter {iinj} acmag=0",
-    ])
-
-
-def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", iinj="itx", node="brk_p",
-                 out=""):
-    """ngspice .control lines for Tian's two-injection loop gain (R. Tian et al., "Striving for
-    small-signal stability", IEEE Circuits & Devices 2001), computed by ngspice itself. The deck must
-    hold `Vtx <node> <ea_node> DC 0 AC 0` and `Itx 0 <node> DC 0 AC 0` (node: the pass side).
-    Run 1, voltage source only: B = probe current from the EA side to the pass side, D = v(node);
-    run 2, current source only: A, C the same. T = X / (1 - X), X = 2 (A D - B C) - A + D
-    (Tian's "loop gain" is -T). Writes T (tian_t_<tag>.txt), `ugf pm t_dc` (tian_<tag>.txt) and,
-    on a line of its own, `gm f180`: |T| = 1 falling and the phase -180 deg falling, read by meas
-    (linear interpolation), PM = 180 + continuous phase of T at |T| = 1, GM = -dB |T| where the
-    phase first reaches measure.GM_PHASE."""
-    ac = f"ac dec {ppd} {fmin:g} {fmax:g}"
-    return "\n".join([
-        "destroy all",
-        f"alter {vprobe} acmag=1", f"alter {iinj} acmag=0", ac, "set tian_v = $curplot",
-        f"alter {vprobe} acmag=0", f"alter {iinj} acmag=1", ac, f"alter {iinj} acmag=0",
-        f"let tian_b = -{{$tian_v}}.{vprobe}#branch", f"let tian_d = {{$tian_v}}.v({node})",
-        f"let tian_a = -{vprobe}#branch", f"let tian_c = v({node})",
-        "let tian_x = 2 * (tian_a * tian_d - tian_b * tian_c) - tian_a + tian_d",
-        "let tian_t = tian_x / (1 - tian_x)",
-        "let tian_mag = mag(tian_t)", "let tian_ph = cph(tian_t) * 180 / pi",
-        "let t_dc = real(tian_t[0])",
-        "meas ac ugf when tian_mag=1 fall=1",
-        "meas ac ph_ugf find tian_ph when tian_mag=1 fall=1",
-        "let pm = 180 + ph_ugf",
-        f"wrdata {out}tian_t_{tag}.txt tian_t",
-        "set numdgt = 12",
-        f"print ugf pm t_dc > {out}tian_{tag}.txt",
-        f"meas ac f180 when tian_ph={GM_PHASE:g} fall=1",
-        "meas ac t180 find tian_mag at=f180",
-        "let gm = -20 * log10(t180)",
-        f"print gm f180 >> {out}tian_{tag}.txt",
-    ])
 
 
 # --------------------------------------------------------------------------------------------

@@ -18,66 +18,6 @@ def _complex_cols(path, n):
     return d[:, 0], [d[:, 1 + 2 * k] + 1j * d[:, 2 + 2 * k] for k in range(n)]
 
 
-def read_loop(folder, tag):
-    """(f, T) from the two runs: Tv = -v(ea)/v(pass) with the voltage probe, Ti = i_ea/i_pass with
-    the unit current injected into the pass-side node (i_ea = i(vprobe), i_pass = 1 - i_ea),
-    T = (Tv Ti - 1) / (Tv + Ti + 2); positive at DC for negative feedback."""
-    f, (va, vp, _) = _complex_cols(Path(folder) / f"lg_v_{tag}.txt", 3)
-    f2, (_, _, ia) = _complex_cols(Path(folder) / f"lg_i_{tag}.txt", 3)
-    if len(f) != len(f2) or not np.allclose(f, f2):
-        raise BenchError("loop gain runs have different frequency grids")
-    tv = -va / vp
-    ti = ia / (1.0 - ia)
-    return f, (tv * ti - 1.0) / (tv + ti + 2.0)
-
-
-def crossover(f, t):
-    """(ugf, pm): first frequency where |T| falls through 1 (log-log interpolation), and
-    PM = 180 deg + phase(T) there, with the phase unwrapped from the lowest frequency. NaN if T
-    does not start above 1 or never falls to 1 in the sweep."""
-    mag = np.abs(t)
-    ph = np.degrees(np.unwrap(np.angle(t)))
-    ph -= 360.0 * np.round(ph[0] / 360.0)
-    if mag[0] <= 1.0:
-        return math.nan, math.nan
-    below = np.nonzero(mag <= 1.0)[0]
-    if len(below) == 0:
-        return math.nan, math.nan
-    k = below[0]
-    lf, lm = np.log10(f[k - 1:k + 1]), np.log10(mag[k - 1:k + 1])
-    x = (0.0 - lm[0]) / (lm[1] - lm[0])
-    ugf = 10 ** (lf[0] + x * (lf[1] - lf[0]))
-    phase = ph[k - 1] + x * (ph[k] - ph[k - 1])
-    return float(ugf), float(180.0 + phase)
-
-
-# --------------------------------------------------------------------------------------------
-# reading results
-# --------------------------------------------------------------------------------------------
-
-# Gain margin is read where the phase of T first comes within 1 deg of -180 (not at -180 itself):
-# the extracted loop's phase can graze -180 near the local loop's resonance (-179.9 deg on one
-# grid, -180.2 on another at ff, res_typ, -40 C), and a margin read at -180 then jumps to a later
-# crossing 6 dB away depending on the grid. At a normal crossing the 1 deg costs a few hundredths
-# of a dB; at a graze it reads the graze on any grid. Tian's bench uses the same phase.
-GM_PHASE = -179.0
-
-
-def gain_margin(f, t, phase=GM_PHASE):
-    """-20 log10 |T| where the phase of T (unwrapped from the lowest frequency, 0 deg at DC for
-    negative feedback) first falls through `phase`; log-frequency interpolation. NaN if the phase
-    never gets there in the sweep."""
-    ph = np.degrees(np.unwrap(np.angle(t)))
-    ph -= 360.0 * np.round(ph[0] / 360.0)
-    past = np.nonzero(ph <= phase)[0]
-    if len(past) == 0 or past[0] == 0:
-        return math.nan
-    k = past[0]
-    x = (phase - ph[k - 1]) / (ph[k] - ph[k - 1])
-    lm = np.log10(np.abs(t[k - 1:k + 1]))
-    return float(-20.0 * (lm[0] + x * (lm[1] - lm[0])))
-
-
 def _real_cols(path):
     """wrdata text (wr_vecnames, wr_singlescale): column 0 is the scale (for .op, a copy of the
     first vector), then one column per real vector."""

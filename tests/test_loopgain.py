@@ -207,3 +207,42 @@ def test_split_refuses_a_block_without_pass_device():
     text = ".subckt b VIN VOUT VREF VSS\nXM1 VOUT g VIN VIN sg13_lv_pmos w=1u l=1u\n.ends b\n"
     with pytest.raises(bench.BenchError, match="no MOS drain"):
         bench.split_gate(bench.read_subckt(text, "b"))
+
+
+def exact_gain_margin(tfun, phase=bench.GM_PHASE):
+    """-dB |T| where the analytic T's unwrapped phase first reaches `phase` (dense grid, bisection)."""
+    fs = np.logspace(0, 10, 200001)
+    ph = np.degrees(np.unwrap(np.angle(tfun(fs))))
+    k = int(np.nonzero(ph <= phase)[0][0])
+    lo, hi = fs[k - 1], fs[k]
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        p = np.degrees(np.unwrap(np.angle(tfun(np.array([fs[k - 1], mid])))))[-1]
+        lo, hi = (mid, hi) if p > phase else (lo, mid)
+    return -20 * math.log10(abs(tfun(math.sqrt(lo * hi))))
+
+
+def test_gain_margin_on_the_three_pole_toy(tmp_path):
+    """Middlebrook's T read by gain_margin and Tian's ngspice meas both give the analytic gain
+    margin of the three-pole toy loop; 6 dB (a factor of 2 in T) is far outside their agreement."""
+    (tmp_path / "m").mkdir()
+    (tmp_path / "t").mkdir()
+    f, t = run_toy("toy_loop_thevenin.sp", tmp_path / "m")
+    _, _, r = run_tian_toy("toy_loop_thevenin.sp", tmp_path / "t")
+    want = exact_gain_margin(t_thevenin)
+    assert 3 < want < 40
+    assert bench.gain_margin(f, t) == pytest.approx(want, abs=0.1)
+    assert r["gm"] == pytest.approx(want, abs=0.1)
+    assert bench.gain_margin(f, 2 * t) == pytest.approx(want - 20 * math.log10(2), abs=0.1)
+
+
+def test_gain_margin_reads_a_graze_of_minus_180_on_any_grid():
+    """A phase that dips to -179.5 deg and comes back, then crosses later: the margin is read at
+    the dip whatever the grid (it reaches GM_PHASE there), not 6 dB later."""
+    f = np.logspace(0, 10, 401)
+    ph = -90 - 89.5 * np.exp(-((np.log10(f) - 7.5) / 0.2) ** 2) - 200 * (np.log10(f) > 8.5) * (np.log10(f) - 8.5)
+    mag = 1e4 / (1 + f / 1e3)
+    t = mag * np.exp(1j * np.radians(ph))
+    for step in (1, 2, 3):
+        gm = bench.gain_margin(f[::step], t[::step])
+        assert gm == pytest.approx(-20 * math.log10(mag[np.argmin(np.abs(f - 10 ** 7.5))]), abs=1.5), step

@@ -1,0 +1,123 @@
+"""Loop gain at the EA-to-pass break: the ngspice control lines of Middlebrook's double injection
+and of Tian's two-injection formula, and the reading of T: crossover (UGF, phase margin) and gain
+margin. The break itself is spicetext.split_gate."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .measure import _complex_cols
+from .spicetext import BenchError
+
+AC_FMIN = 1.0              # Hz: "from 1 Hz (or DC)"
+AC_PPD = 20                # points per decade (Middlebrook's grid, and the PSRR sweep's)
+LOOP_FMAX = 10e9           # Hz
+TIAN_PPD = 32              # Tian loop gain: its own grid
+# Gain margin is read where the phase of T first comes within 1 deg of -180 (not at -180 itself):
+# the extracted loop's phase can graze -180 near the local loop's resonance (-179.9 deg on one
+# grid, -180.2 on another at ff, res_typ, -40 C), and a margin read at -180 then jumps to a later
+# crossing 6 dB away depending on the grid. At a normal crossing the 1 deg costs a few hundredths
+# of a dB; at a graze it reads the graze on any grid. Tian's bench uses the same phase.
+GM_PHASE = -179.0
+
+
+def middlebrook_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=AC_PPD, vprobe="vprobe", iinj="iinj",
+                        ea_node="brk_ea", pass_node="brk_p", out=""):
+    """ngspice .control lines for the two .ac runs. The deck must hold
+    `Vprobe <pass_node> <ea_node> DC 0 AC 1` and `Iinj 0 <pass_node> DC 0 AC 0`; both AC
+    magnitudes are 0 again afterwards."""
+    vecs = f"v({ea_node}) v({pass_node}) i({vprobe})"
+    return "\n".join([
+        "destroy all", f"alter {vprobe} acmag=1", f"alter {iinj} acmag=0",
+        f"ac dec {ppd} {fmin:g} {fmax:g}", f"wrdata {out}lg_v_{tag}.txt {vecs}",
+        "destroy all", f"alter {vprobe} acmag=0", f"alter {iinj} acmag=1",
+        f"ac dec {ppd} {fmin:g} {fmax:g}", f"wrdata {out}lg_i_{tag}.txt {vecs}",
+        f"alter {iinj} acmag=0",
+    ])
+
+
+def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", iinj="itx", node="brk_p",
+                 out=""):
+    """ngspice .control lines for Tian's two-injection loop gain (R. Tian et al., "Striving for
+    small-signal stability", IEEE Circuits & Devices 2001), computed by ngspice itself. The deck must
+    hold `Vtx <node> <ea_node> DC 0 AC 0` and `Itx 0 <node> DC 0 AC 0` (node: the pass side).
+    Run 1, voltage source only: B = probe current from the EA side to the pass side, D = v(node);
+    run 2, current source only: A, C the same. T = X / (1 - X), X = 2 (A D - B C) - A + D
+    (Tian's "loop gain" is -T). Writes T (tian_t_<tag>.txt), `ugf pm t_dc` (tian_<tag>.txt) and,
+    on a line of its own, `gm f180`: |T| = 1 falling and the phase -180 deg falling, read by meas
+    (linear interpolation), PM = 180 + continuous phase of T at |T| = 1, GM = -dB |T| where the
+    phase first reaches GM_PHASE."""
+    ac = f"ac dec {ppd} {fmin:g} {fmax:g}"
+    return "\n".join([
+        "destroy all",
+        f"alter {vprobe} acmag=1", f"alter {iinj} acmag=0", ac, "set tian_v = $curplot",
+        f"alter {vprobe} acmag=0", f"alter {iinj} acmag=1", ac, f"alter {iinj} acmag=0",
+        f"let tian_b = -{{$tian_v}}.{vprobe}#branch", f"let tian_d = {{$tian_v}}.v({node})",
+        f"let tian_a = -{vprobe}#branch", f"let tian_c = v({node})",
+        "let tian_x = 2 * (tian_a * tian_d - tian_b * tian_c) - tian_a + tian_d",
+        "let tian_t = tian_x / (1 - tian_x)",
+        "let tian_mag = mag(tian_t)", "let tian_ph = cph(tian_t) * 180 / pi",
+        "let t_dc = real(tian_t[0])",
+        "meas ac ugf when tian_mag=1 fall=1",
+        "meas ac ph_ugf find tian_ph when tian_mag=1 fall=1",
+        "let pm = 180 + ph_ugf",
+        f"wrdata {out}tian_t_{tag}.txt tian_t",
+        "set numdgt = 12",
+        f"print ugf pm t_dc > {out}tian_{tag}.txt",
+        f"meas ac f180 when tian_ph={GM_PHASE:g} fall=1",
+        "meas ac t180 find tian_mag at=f180",
+        "let gm = -20 * log10(t180)",
+        f"print gm f180 >> {out}tian_{tag}.txt",
+    ])
+
+
+def read_loop(folder, tag):
+    """(f, T) from the two runs: Tv = -v(ea)/v(pass) with the voltage probe, Ti = i_ea/i_pass with
+    the unit current injected into the pass-side node (i_ea = i(vprobe), i_pass = 1 - i_ea),
+    T = (Tv Ti - 1) / (Tv + Ti + 2); positive at DC for negative feedback."""
+    f, (va, vp, _) = _complex_cols(Path(folder) / f"lg_v_{tag}.txt", 3)
+    f2, (_, _, ia) = _complex_cols(Path(folder) / f"lg_i_{tag}.txt", 3)
+    if len(f) != len(f2) or not np.allclose(f, f2):
+        raise BenchError("loop gain runs have different frequency grids")
+    tv = -va / vp
+    ti = ia / (1.0 - ia)
+    return f, (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def crossover(f, t):
+    """(ugf, pm): first frequency where |T| falls through 1 (log-log interpolation), and
+    PM = 180 deg + phase(T) there, with the phase unwrapped from the lowest frequency. NaN if T
+    does not start above 1 or never falls to 1 in the sweep."""
+    mag = np.abs(t)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360.0 * np.round(ph[0] / 360.0)
+    if mag[0] <= 1.0:
+        return math.nan, math.nan
+    below = np.nonzero(mag <= 1.0)[0]
+    if len(below) == 0:
+        return math.nan, math.nan
+    k = below[0]
+    lf, lm = np.log10(f[k - 1:k + 1]), np.log10(mag[k - 1:k + 1])
+    x = (0.0 - lm[0]) / (lm[1] - lm[0])
+    ugf = 10 ** (lf[0] + x * (lf[1] - lf[0]))
+    phase = ph[k - 1] + x * (ph[k] - ph[k - 1])
+    return float(ugf), float(180.0 + phase)
+
+
+# --------------------------------------------------------------------------------------------
+# reading results
+# --------------------------------------------------------------------------------------------
+
+def gain_margin(f, t, phase=GM_PHASE):
+    """-20 log10 |T| where the phase of T (unwrapped from the lowest frequency, 0 deg at DC for
+    negative feedback) first falls through `phase`; log-frequency interpolation. NaN if the phase
+    never gets there in the sweep."""
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360.0 * np.round(ph[0] / 360.0)
+    past = np.nonzero(ph <= phase)[0]
+    if len(past) == 0 or past[0] == 0:
+        return math.nan
+    k = past[0]
+    x = (phase - ph[k - 1]) / (ph[k] - ph[k - 1])
+    lm = np.log10(np.abs(t[k - 1:k + 1]))
+    return float(-20.0 * (lm[0] + x * (lm[1] - lm[0])))

@@ -54,10 +54,17 @@ def transient_corners(figs, view):
     for name, pick in TRANSIENT_AT:
         cand = [f for f in figs if f["name"] == name and f["view"] == view and f["value"] is not None]
         if cand:
-            best = pick(cand, key=lambda f: f["value"])
+            # ties (a DC figure is the same at every CAP section) go to the first corner by name
+            best = min(cand, key=lambda f: (f["value"] if pick is min else -f["value"], f["corner"]))
             if best["corner"] not in chosen:
                 chosen.append(best["corner"])
     return chosen
+
+
+def _sig(x, digits=5):
+    """x to `digits` significant digits: the committed report does not change with the last digits
+    that differ from one extraction to the next."""
+    return None if x is None else float(f"{x:.{digits}g}")
 
 
 def report(figs, size, spec=None):
@@ -68,9 +75,8 @@ def report(figs, size, spec=None):
     rows = []
     for w in worst_by_row(table):
         rows.append(dict(row=w["row"], view=w["view"], binding=w["binding"], figure=w["figure"],
-                         corner=w["pvt"], value=None if w["value"] is None else round(w["value"], 6),
-                         unit=w["unit"], limit=w["limit"], margin=round(w["margin"], 6),
-                         failing=w["failing"], corners=w["corners"]))
+                         corner=w["pvt"], value=_sig(w["value"]), unit=w["unit"], limit=w["limit"],
+                         margin=_sig(w["margin"]), failing=w["failing"], corners=w["corners"]))
     return dict(size=size, corners=len({f["corner"] for f in figs}), views=views, rows=rows), table
 
 

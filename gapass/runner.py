@@ -204,6 +204,8 @@ def run_jobs(jobs, n_workers, ss, label="bench", kit=None):
             if done % step == 0 or done == len(jobs) or errors:
                 print(f"{label}: {done}/{len(jobs)} processes, {len(seen)}/{corners_total} corners "
                       f"touched, {len(errors)} failed, {time.monotonic() - t0:.0f} s", file=sys.stderr)
+    # in a stable order, whatever order the workers finished in
+    figs.sort(key=lambda r: (r["view"], str(r["corner"]), r.get("run", -1), r.get("bench", ""), r["name"]))
     return figs, errors
 
 

@@ -1,0 +1,301 @@
+"""Every gate through `make` itself: a planted fault makes `make` exit non-zero, names what failed,
+and leaves no target that looks complete; a run stopped by Ctrl-C takes its ngspice processes with
+it. Each make runs in a build folder of its own (B=<tmp>), with HOME an empty temporary folder.
+
+The full-flow cases (a spec miss, and `make` with nothing left to do) build the whole flow twice:
+once with a faulty design.yaml copy, once with the real one; both builds start together."""
+import json
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import psutil
+import pytest
+import yaml
+
+from gapass.flow import netlist
+from gapass.runner import first_error
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZE = "dll-2mA"
+TOP = "ldo_dll_2mA"
+JOBS = 2
+STEP_TIMEOUT_S = 900           # one short make (DRC, LVS, a bench)
+FLOW_TIMEOUT_S = 3 * 3600      # the whole flow on a loaded machine
+POLLS, POLL_S = 600, 0.1       # bounds by count; a slow machine only polls longer
+# make's own variables and the loaders' file overrides that must not leak in from the caller
+# (e.g. `make test` passes MAKEFLAGS down; a FAULT or SIZE in the environment would be used by ?=)
+NOT_INHERITED = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS", "B", "FAULT",
+                 "SIZE", "JOBS", "GAPASS_DESIGN", "GAPASS_SPEC")
+
+
+def make_env(tmp, **extra):
+    env = {k: v for k, v in os.environ.items() if k not in NOT_INHERITED}
+    home = Path(tmp) / "home"
+    home.mkdir(parents=True, exist_ok=True)
+    env.update(PDK="ihp-sg13g2", HOME=str(home), **extra)
+    return env
+
+
+def start_make(b, *args, env):
+    """`make -C <repo> <args> B=<b> JOBS=2` in a session of its own; stdout and stderr together."""
+    cmd = ["make", "-C", str(ROOT), *map(str, args), f"B={b}", f"JOBS={JOBS}"]
+    return subprocess.Popen(cmd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            start_new_session=True)
+
+
+def finish(proc, timeout):
+    """(exit code, output) of a started make; a make past its timeout is killed with its session."""
+    try:
+        out, _ = proc.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        out, _ = proc.communicate()
+        pytest.fail(f"{proc.args} did not finish in {timeout} s:\n{out[-5000:]}")
+    return proc.returncode, out
+
+
+def make(b, *args, env, timeout=STEP_TIMEOUT_S):
+    return finish(start_make(b, *args, env=env), timeout)
+
+
+def sources():
+    """The Makefile's SRC, and the other files its targets depend on (unmet.yaml, requirements.txt)."""
+    globs = ("gapass/*.py", "gapass/cells/*.py", "gapass/benches/*.j2", "gapass/benches/*/*.j2",
+             "spec.yaml", "design.yaml", "unmet.yaml", "requirements.txt")
+    return [f for g in globs for f in sorted(ROOT.glob(g))]
+
+
+def recipes_run(out):
+    """The gapass commands make ran (its echoed recipe lines)."""
+    return [l for l in out.splitlines() if l.startswith(".venv/bin/python -m gapass.")]
+
+
+# ---------------------------------------------------------------------------------------------
+# Sign-off gates
+# ---------------------------------------------------------------------------------------------
+
+def test_make_drc_stops_on_a_metal_spacing_cut(tmp_path):
+    b = tmp_path / "b"
+    rc, out = make(b, "drc", "FAULT=metal_spacing", env=make_env(tmp_path))
+    assert rc != 0, out
+    assert (b / f"{TOP}.gds").exists(), out          # the layout was built: DRC stopped make
+    assert "DRC FAIL" in out, out
+    assert re.search(r"^\s+M\d\.b: [1-9]\d*$", out, re.M), out     # the rule that failed, with its count
+    assert f"{b}/drc.ok] Error" in out, out
+    assert not (b / "drc.ok").exists()
+
+
+def test_make_lvs_stops_on_a_gate_source_short(tmp_path):
+    b = tmp_path / "b"
+    rc, out = make(b, "lvs", "FAULT=gs_short", env=make_env(tmp_path))
+    assert rc != 0, out
+    assert (b / f"{TOP}.gds").exists() and (b / f"{TOP}.cdl").exists(), out
+    assert "LVS MISMATCH" in out, out
+    assert f"{b}/lvs.ok] Error" in out, out
+    assert not (b / "lvs.ok").exists()
+
+
+# ---------------------------------------------------------------------------------------------
+# A failing deck
+# ---------------------------------------------------------------------------------------------
+
+FAILED_DECK = re.compile(r"FAILED (\S+): (\w+): .*; first error in the log: (.+)$", re.M)
+
+
+def test_make_bench_stops_on_a_failing_deck_and_recovers_without_clean(tmp_path):
+    b = tmp_path / "b"
+    env = make_env(tmp_path)
+    spice = b / f"{TOP}.spice"
+    figures = b / "figures_schematic.json"
+    rc, out = make(b, "netlist", env=env)
+    assert rc == 0 and spice.exists(), out
+    good = spice.read_text()
+    lines = good.splitlines(keepends=True)
+    i = next(k for k, l in enumerate(lines) if " sg13_lv_nmos " in l)
+    lines[i] = lines[i].replace(" sg13_lv_nmos ", " no_such_model ", 1)
+    spice.write_text("".join(lines))          # written now: newer than its sources, so make keeps it
+
+    rc, out = make(b, figures, env=env)
+    assert rc != 0, out
+    assert "gapass.flow netlist" not in out, "make rebuilt the netlist, so the fault was not tested:\n" + out
+    failed = FAILED_DECK.findall(out)
+    assert failed, f"no failing deck named with its folder and first error line:\n{out}"
+    for folder, _bench, line in failed:
+        folder = Path(folder)
+        assert folder.is_relative_to(b), (folder, out)        # the run folder of the failing deck
+        log = (folder / "ngspice.log").read_text()
+        assert first_error(log) == line.strip(), (line, log[:3000])
+    assert any("no_such_model" in line for _, _, line in failed), out
+    assert f"{figures}] Error" in out, out
+    assert not list(b.glob("figures*")), sorted(p.name for p in b.iterdir())   # nothing that looks complete
+
+    # The good netlist back (make netlist would not rewrite it: its sources are older), no clean.
+    spice.write_text(good)
+    os.utime(spice)
+    rc, out = make(b, figures, env=env)
+    assert rc == 0, out
+    assert "gapass.flow netlist" not in out, out
+    figs = json.loads(figures.read_text())
+    assert figs and all(f["view"] == "schematic" for f in figs)
+    vout = [f for f in figs if f["name"] == "vout_noload" and f["corner"] == "typical"]
+    assert len(vout) == 1 and 0.8 < vout[0]["value"] < 1.0, vout
+
+
+# ---------------------------------------------------------------------------------------------
+# The whole flow: a spec miss, and `make` with nothing left to do
+# ---------------------------------------------------------------------------------------------
+
+SPEC_MISS = "test_make_check_stops_on_a_spec_miss"
+NOTHING_TO_DO = "test_make_with_nothing_to_do_prints_the_last_table"
+
+
+def spec_miss_design(path):
+    """design.yaml with one divider segment more at the bottom: VOUT = VREF (1 + 3/4) = 0.79 V, far
+    outside 0.9 V +-2 %. Schematic and layout come from the same parameters, so DRC and LVS stay
+    clean and only the spec check can catch it. (One more at the top, n_top 4, would ask for 1.05 V,
+    more than VIN 1.08 V at the low-VIN corners can deliver: there the loop-gain deck finds no
+    crossover and the load-step deck no settled VOUT, and make stops at the bench step, before any
+    layout and before the spec check.)"""
+    data = yaml.safe_load((ROOT / "design.yaml").read_text())
+    div = data[SIZE]["divider"]
+    assert (div["n_top"], div["n_bottom"]) == (3, 3), div      # the fault below assumes this design
+    div["n_bottom"] = 4
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+@pytest.fixture(scope="module")
+def flows(request, tmp_path_factory):
+    """The full-flow builds the selected tests need, started together:
+    name -> (B, exit code, output, time the builds started)."""
+    selected = {item.originalname for item in request.session.items if item.module is request.module}
+    d = tmp_path_factory.mktemp("flows")
+    since = time.time() - 2            # sources touched after this are newer than the build
+    started = {}
+    if SPEC_MISS in selected:
+        env = make_env(d, GAPASS_DESIGN=str(spec_miss_design(d / "design.yaml")))
+        started["miss"] = (d / "miss", start_make(d / "miss", "check", env=env))
+    if NOTHING_TO_DO in selected:
+        started["good"] = (d / "good", start_make(d / "good", "check", env=make_env(d)))
+    t0 = time.monotonic()
+    done = {}
+    try:
+        for name, (b, proc) in started.items():
+            left = max(1, FLOW_TIMEOUT_S - (time.monotonic() - t0))
+            done[name] = (b, *finish(proc, left), since)
+    finally:
+        for _b, proc in started.values():
+            if proc.poll() is None:
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
+    return done
+
+
+def test_make_check_stops_on_a_spec_miss(flows):
+    b, rc, out, _ = flows["miss"]
+    assert rc != 0, out
+    assert (b / "drc.ok").exists() and (b / "lvs.ok").exists(), out    # sign-off passed: not what stopped it
+    assert (b / "figures.json").exists() and (b / "mc_ci_extracted.json").exists(), out
+    assert f"make: the spec check failed (table: {b}/check.txt)" in out, out
+    assert "spec check FAILED:" in out, out
+    assert re.search(r"^  binding row vout misses at \d+ corner", out, re.M), out
+    assert re.search(r"^vout +vout_noload +typical +schematic +0\.7\d+ .* miss$", out, re.M), out
+    assert not (b / "check.json").exists()      # deleted on error: the next make runs the check again
+
+
+def test_make_with_nothing_to_do_prints_the_last_table(flows):
+    b, rc, out, since = flows["good"]
+    assert rc == 0, f"the real design's `make check` failed (unmet.yaml does not hold?):\n{out}"
+    assert (b / "check.json").exists()
+    table = (b / "check.txt").read_text()
+    assert table.rstrip().endswith("spec check passed"), table
+    # Others edit this checkout while the build runs: a source saved since then is held old (-o), so
+    # that "nothing to do" means nothing changed since this build, not nothing changed in the checkout.
+    edited = [f for f in sources() if f.stat().st_mtime >= since]
+    rc, out = make(b, *(f"--old-file={f.relative_to(ROOT)}" for f in edited), env=make_env(b.parent))
+    assert rc == 0, out
+    assert not recipes_run(out), f"make rebuilt something (sources held old: {edited}):\n{out}"
+    assert table in out, out                                    # the last table, whole
+    assert "spec check passed" in out and "unmet list" in out, out
+    assert f"(this table: {b}/check.txt)" in out, out
+
+
+# ---------------------------------------------------------------------------------------------
+# Ctrl-C during a corner sweep
+# ---------------------------------------------------------------------------------------------
+
+def living(procs):
+    """Those of procs that still run (a zombie has finished; it waits only for its reaper)."""
+    out = []
+    for p in procs:
+        try:
+            if p.is_running() and p.status() != psutil.STATUS_ZOMBIE:
+                out.append(p)
+        except psutil.NoSuchProcess:
+            pass
+    return out
+
+
+def names(procs):
+    out = []
+    for p in procs:
+        try:
+            out.append(p.name())
+        except psutil.Error:
+            pass
+    return out
+
+
+def ngspice_in(folder):
+    """Live ngspice processes running in folder or below (the runner starts each in its run folder)."""
+    out = []
+    for p in psutil.process_iter(["name", "cwd"]):
+        cwd = p.info["cwd"]
+        if p.info["name"] == "ngspice" and cwd and Path(cwd).is_relative_to(folder):
+            out += living([p])
+    return out
+
+
+def test_ctrl_c_during_a_sweep_stops_every_ngspice_and_writes_nothing(tmp_path):
+    netlist(SIZE, tmp_path)
+    out, run = tmp_path / "f.json", tmp_path / "run"
+    cmd = [sys.executable, "-m", "gapass.corners", "sweep", "--netlist", str(tmp_path / f"{TOP}.spice"),
+           "--subckt", TOP, "--size", SIZE, "--view", "schematic", "--out", str(out), "--jobs", str(JOBS),
+           "--workdir", str(run)]
+    proc = subprocess.Popen(cmd, cwd=ROOT, env=make_env(tmp_path), start_new_session=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    top = psutil.Process(proc.pid)
+    kids = []
+    for _ in range(POLLS):
+        try:
+            kids = top.children(recursive=True)
+        except psutil.NoSuchProcess:
+            kids = []
+        if "ngspice" in names(living(kids)):
+            break
+        if proc.poll() is not None:
+            pytest.fail(f"exited ({proc.returncode}) before an ngspice process was seen:\n{proc.stdout.read()}")
+        time.sleep(POLL_S)
+    else:
+        os.killpg(proc.pid, signal.SIGKILL)
+        pytest.fail(f"no ngspice process under the sweep after {POLLS} polls")
+
+    os.killpg(proc.pid, signal.SIGINT)             # what the terminal's Ctrl-C does
+    try:
+        log, _ = proc.communicate(timeout=120)
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        pytest.fail(f"the sweep did not stop within 120 s of SIGINT:\n{proc.communicate()[0]}")
+    assert proc.returncode != 0, log
+    for _ in range(50):                            # a killed process may take a moment to be gone
+        if not living(kids) and not ngspice_in(run):
+            break
+        time.sleep(POLL_S)
+    assert not living(kids), (living(kids), log)
+    assert not ngspice_in(run), (ngspice_in(run), log)
+    assert not out.exists() and not out.with_name(out.name + ".part").exists(), log

@@ -246,6 +246,8 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
         out = {}
         for tag in ("noload", "imax"):
             r = _printed(d / f"tian_{tag}.txt")
+            if "t_dc" not in r:
+                raise BenchError(f"tian_{tag}.txt holds no t_dc: the AC runs did not complete")
             ok = r["t_dc"] > 1.0
             for k in ("pm", "ugf", "gm"):
                 out[f"{k}_{tag}_tian"] = r.get(k, math.nan) if ok else math.nan

@@ -43,8 +43,8 @@ def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", 
     hold `Vtx <node> <ea_node> DC 0 AC 0` and `Itx 0 <node> DC 0 AC 0` (node: the pass side).
     Run 1, voltage source only: B = probe current from the EA side to the pass side, D = v(node);
     run 2, current source only: A, C the same. T = X / (1 - X), X = 2 (A D - B C) - A + D
-    (Tian's "loop gain" is -T). Writes T (tian_t_<tag>.txt), `ugf pm t_dc` (tian_<tag>.txt) and,
-    on a line of its own, `gm f180`: |T| = 1 falling and the phase -180 deg falling, read by meas
+    (Tian's "loop gain" is -T). Writes T (tian_t_<tag>.txt), and `t_dc`, `ugf pm` and `gm f180`
+    (tian_<tag>.txt), each group on a line of its own: |T| = 1 falling and the phase -180 deg falling, read by meas
     (linear interpolation), PM = 180 + continuous phase of T at |T| = 1, GM = -dB |T| where the
     phase first reaches GM_PHASE."""
     ac = f"ac dec {ppd} {fmin:g} {fmax:g}"
@@ -58,12 +58,14 @@ def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", 
         "let tian_t = tian_x / (1 - tian_x)",
         "let tian_mag = mag(tian_t)", "let tian_ph = cph(tian_t) * 180 / pi",
         "let t_dc = real(tian_t[0])",
+        f"wrdata {out}tian_t_{tag}.txt tian_t",
+        "set numdgt = 12",
+        # each reading on a line of its own: a meas that finds no crossing loses only its own
+        f"print t_dc > {out}tian_{tag}.txt",
         "meas ac ugf when tian_mag=1 fall=1",
         "meas ac ph_ugf find tian_ph when tian_mag=1 fall=1",
         "let pm = 180 + ph_ugf",
-        f"wrdata {out}tian_t_{tag}.txt tian_t",
-        "set numdgt = 12",
-        f"print ugf pm t_dc > {out}tian_{tag}.txt",
+        f"print ugf pm >> {out}tian_{tag}.txt",
         f"meas ac f180 when tian_ph={GM_PHASE:g} fall=1",
         "meas ac t180 find tian_mag at=f180",
         "let gm = -20 * log10(t180)",

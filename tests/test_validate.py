@@ -226,11 +226,11 @@ def test_make_validate_refuses_a_bad_design(tmp_path):
     line = f"design.yaml: {SIZE}: divider.segment.w: 0.4 um is below the kit's minimum 0.5 um for rhigh"
     assert any(l.endswith(line) for l in r.stderr.splitlines()), out
     assert "Traceback" not in out
-    assert not (b / "valid.ok").exists()
-    del env["GAPASS_DESIGN"]     # the real files: the step passes and leaves its stamp
+    assert not b.exists()        # nothing ran, nothing was written
+    del env["GAPASS_DESIGN"]     # the real files: the step passes (it runs before every build step)
     r = subprocess.run(["make", "-C", str(ROOT), "validate", f"SIZE={SIZE}", f"B={b}"], env=env,
                        capture_output=True, text=True, timeout=120)
-    assert r.returncode == 0 and (b / "valid.ok").exists(), r.stdout + r.stderr
+    assert r.returncode == 0 and f"({SIZE}) ok" in r.stdout + r.stderr, r.stdout + r.stderr
 
 
 def test_make_refuses_a_path_with_a_space(tmp_path):

@@ -16,7 +16,8 @@ Needs on PATH: ngspice 45, KLayout 0.30, Magic 8.3, Netgen 1.5, python3.11; the 
 
 After `make`, `build/dll-2mA/` holds the GDS, the schematic netlist used for LVS (`.cdl`) and for the
 benches (`.spice`), the extracted netlist (`.pex.spice`), the DRC and LVS reports, every figure in
-`figures.json` and the spec table in `check.txt` / `check.json`.
+`figures.json` (CI corners) and `mc_ci_*.json` (CI Monte Carlo), and the spec table in `check.txt` /
+`check.json`. `make` with nothing left to do prints that table again.
 
 ## What is built
 
@@ -29,8 +30,52 @@ feed-forward cap across the top of the divider and a PSRR feed-forward cap on th
 Flow (`Makefile`): schematic netlist (ngspice and CDL) -> layout (`gapass/layout.py`, KLayout
 Python over the kit's PCells) -> DRC (kit's full deck, density off) -> LVS (kit's deck, pins and
 W/L) -> Magic R+C extraction (`gapass/pex.py`) -> benches (`gapass/bench.py`, decks in
-`gapass/benches/`) on the schematic and the extracted netlist at the CI corners of `spec.yaml` ->
-spec check (`gapass/check.py`). Each step stops `make` on a miss. Dropout is defined in
-`spec.yaml` (words) and `gapass/bench.py: dropout_from_sweep` (code).
+`gapass/benches/`, run by `gapass/runner.py`) on the schematic and the extracted netlist at the CI
+corners of `spec.yaml` -> CI Monte Carlo (`gapass/mc.py`) -> spec check (`gapass/check.py`). Each
+step stops `make` on a miss. Dropout is defined in `spec.yaml` (words) and
+`gapass/measure.py: dropout_from_sweep` (code); the loop gain's reading in `gapass/loopgain.py`.
 
 Every package named in the brief is served; none is replaced.
+
+## The whole condition set
+
+    make corners   # every DC/AC bench at all 405 corners of spec.yaml's table, both views
+    make mc        # Monte Carlo, 500 runs, at typical and at each binding row's worst corner
+    make perf      # 20 corners batched against one ngspice process per deck: wall and core-seconds
+
+- `make corners`: VOUT at no load and Imax, IQ, load and line regulation, dropout, PSRR (worst
+  point from 1 Hz to 100 kHz), loop gain with PM, UGF and gain margin at no load and Imax, and each
+  one's independent second measurement, at every combination of the MOS, RES and CAP sections,
+  temperatures and VIN of `spec.yaml` (405 corners) on the schematic and the extracted view. The
+  transient benches (load step and its VCCS twin, start-up, PSRR sine) then run where the DC/AC data
+  says they are hardest (`gapass/corners.py: TRANSIENT_AT`). Figures are data
+  (`build/<size>/corners/figures_<view>.json`: name, value, unit, corner, view); the same spec check
+  as `make` runs over everything and prints, per row and view, the worst value, its corner, the
+  margin and how many corners fail (`build/<size>/corners/check.txt`). It also writes the committed
+  report `reports/<size>/worst_corners.yaml`: CI's corner set in `spec.yaml` must hold each binding
+  row's worst corner of it (`tests/test_corners.py`).
+- `make mc`: 500 runs with fixed seeds (run k: `setseed 1000+k`, `reset`), the kit's local-mismatch
+  sections of MOS, RES and CAP, at typical (every binding row) and at the worst corner of each
+  binding row in the committed report (that row's benches), on both views. Per row: mean, sigma,
+  min, max, failing runs and mean -/+ 3 sigma against the limit; a row holds when no run fails and
+  mean -/+ 3 sigma lies inside (`spec.yaml: monte_carlo`). CI runs 40 runs at typical and at VOUT's
+  worst corner. Run `make corners` before `make mc` after a change of the circuit.
+- Misses of either go to the one unmet list (`unmet.yaml`): row, view, scope (corners or Monte Carlo
+  at a corner), worst value, failing count. A miss not listed, or worse than listed, fails; so does a
+  listed row that now passes.
+- Stretch rows (step undershoot) are measured and printed and never gate.
+- Speed: the DC/AC benches share one circuit (`gapass/benches/dcac.sp.j2`), so one ngspice process
+  runs all of them at every corner that shares its model libraries, moving temperature (`option
+  temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
+  thread each, one run folder per worker, and print a progress line.
+- Time (dll-2mA, measured on 8 cores; core-seconds / 2 for 2 cores): `make corners` 2 min for the
+  schematic view and 5 min for the extracted one on 8 cores (786 and 1784 core-seconds: about 22 min
+  on 2 cores); `make mc` TIME_MC; `make perf` TIME_PERF. `make` (short form) TIME_MAKE.
+
+## Nothing silent
+
+A deck that fails stops make with its run folder and the first error line of its ngspice log;
+results are written under a temporary name and renamed when whole, so `make` reruns what failed
+once the cause is fixed. `spec.yaml` and `design.yaml` are checked before any tool runs (one line
+naming file, size and key). Ctrl-C stops every tool a step started. A checkout path with a space is
+refused at once. Each gate is tested through make (`tests/test_make.py`).

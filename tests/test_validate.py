@@ -162,8 +162,8 @@ def test_design_size_not_in_spec(tmp_path, monkeypatch):
      "corner_table.mos: 'mos_xx' is not a section of the kit's cornerMOSlv.lib"),
     (lambda s: s["ci_corners"]["typical"].update(res="res_xx"),
      "ci_corners.typical.res: 'res_xx' is not a section of the kit's cornerRES.lib"),
-    (lambda s: s["ci_corners"]["slow_hot"].update(mos="mos_ss_mismatch"),   # in the kit, not the table
-     "ci_corners.slow_hot.mos: 'mos_ss_mismatch' is not in corner_table.mos"),
+    (lambda s: s["ci_corners"]["iq_worst"].update(mos="mos_ss_mismatch"),   # in the kit, not the table
+     "ci_corners.iq_worst.mos: 'mos_ss_mismatch' is not in corner_table.mos"),
     (lambda s: s["ci_corners"]["typical"].update(temp_c=85),
      "ci_corners.typical.temp_c: 85 is not in corner_table.temp_c (-40, 27, 125)"),
     (lambda s: s["supply"].pop("vref"), "supply.vref: missing key"),

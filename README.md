@@ -68,9 +68,16 @@ Every package named in the brief is served; none is replaced.
   runs all of them at every corner that shares its model libraries, moving temperature (`option
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
-- Time (dll-2mA, measured on 8 cores; core-seconds / 2 for 2 cores): `make corners` 2 min for the
-  schematic view and 5 min for the extracted one on 8 cores (786 and 1784 core-seconds: about 22 min
-  on 2 cores); `make mc` TIME_MC; `make perf` TIME_PERF. `make` (short form) TIME_MAKE.
+- Time (dll-2mA, December 2026, measured on 8 cores; on 2 cores the core-seconds / 2):
+  `make corners` 5.1 min on 8 cores (2010 core-seconds with the rebuild of layout, DRC, LVS and
+  extraction: about 17 min on 2 cores); `make mc` 9.3 min on 8 cores (4270 core-seconds: about
+  36 min on 2 cores); `make perf` 1 min on 8 cores. `make` (the short form) and CI: CI_TIME.
+- `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and
+  34 / 93 core-seconds on the schematic (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162
+  core-seconds extracted (1.7x, 2.0x); every figure the same both ways to 5e-8. Not the 5x aimed
+  at: each analysis solves its operating point from zero (about 0.1 s of gmin stepping, 17 of them
+  a corner), which both ways pay; batching saves the process start and parse (0.2 s a deck) and
+  runs the VIN sweeps once per temperature.
 
 ## Nothing silent
 

@@ -29,6 +29,14 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 SRC     := $(wildcard gapass/*.py gapass/cells/*.py gapass/benches/*.j2 gapass/benches/*/*.j2) spec.yaml design.yaml
 
+# $(call spec_check,ARGS,DIR): the spec check of ARGS into DIR/check.txt; on a failure it prints
+# the table and where it is, and make stops (the target, check.json, is deleted).
+define spec_check
+@$(PY) -m gapass.check $(1) --out $@ > $(2)/check.txt; rc=$$?; \
+if [ $$rc -ne 0 ]; then cat $(2)/check.txt; echo "make: the spec check failed (table: $(2)/check.txt)"; fi; \
+exit $$rc
+endef
+
 .PHONY: all validate venv netlist layout drc lvs pex bench check corners mc perf unmet test clean
 .DELETE_ON_ERROR:
 
@@ -85,10 +93,7 @@ $(B)/mc_ci_extracted.json: $(B)/$(TOP).pex.spice
 
 check: $(B)/check.json
 $(B)/check.json: $(B)/figures.json $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json unmet.yaml
-	@$(PY) -m gapass.check $(B)/figures.json --mc $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json \
-	    --out $@ > $(B)/check.txt; rc=$$?; \
-	if [ $$rc -ne 0 ]; then cat $(B)/check.txt; echo "make: the spec check failed (table: $(B)/check.txt)"; fi; \
-	exit $$rc
+	$(call spec_check,$(B)/figures.json --mc $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json,$(B))
 
 # The whole condition set: all corners of spec.yaml's table on both views, the committed
 # worst-corner report, and the spec check over everything.
@@ -102,10 +107,7 @@ $(C)/figures_extracted.json: $(B)/$(TOP).pex.spice
 $(REPORT)/worst_corners.yaml: $(C)/figures_schematic.json $(C)/figures_extracted.json
 	$(PY) -m gapass.corners report --size $(SIZE) --out $@ $^ > /dev/null
 $(C)/check.json: $(C)/figures_schematic.json $(C)/figures_extracted.json $(REPORT)/worst_corners.yaml unmet.yaml
-	@$(PY) -m gapass.check --full $(C)/figures_schematic.json $(C)/figures_extracted.json --out $@ \
-	    > $(C)/check.txt; rc=$$?; \
-	if [ $$rc -ne 0 ]; then cat $(C)/check.txt; echo "make: the spec check failed (table: $(C)/check.txt)"; fi; \
-	exit $$rc
+	$(call spec_check,--full $(C)/figures_schematic.json $(C)/figures_extracted.json,$(C))
 
 # Monte Carlo, 500 runs, at typical and at each binding row's worst corner of the committed report
 # (run `make corners` first after a change of the circuit).
@@ -117,9 +119,7 @@ $(M)/mc_schematic.json: $(B)/$(TOP).spice
 $(M)/mc_extracted.json: $(B)/$(TOP).pex.spice
 	$(PY) -m gapass.mc --worst --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
 $(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json unmet.yaml
-	@$(PY) -m gapass.check --mc $(M)/mc_schematic.json $(M)/mc_extracted.json --out $@ > $(M)/check.txt; \
-	rc=$$?; if [ $$rc -ne 0 ]; then cat $(M)/check.txt; echo "make: the spec check failed (table: $(M)/check.txt)"; fi; \
-	exit $$rc
+	$(call spec_check,--mc $(M)/mc_schematic.json $(M)/mc_extracted.json,$(M))
 
 # Batched sweeps against one ngspice process per deck, on the same corners and cores.
 perf: $(B)/$(TOP).spice $(B)/$(TOP).pex.spice

@@ -19,6 +19,7 @@ import yaml
 
 from gapass.flow import netlist
 from gapass.runner import first_error
+from procwatch import living
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE = "dll-2mA"
@@ -228,18 +229,6 @@ def test_make_with_nothing_to_do_prints_the_last_table(flows):
 # ---------------------------------------------------------------------------------------------
 # Ctrl-C during a corner sweep
 # ---------------------------------------------------------------------------------------------
-
-def living(procs):
-    """Those of procs that still run (a zombie has finished; it waits only for its reaper)."""
-    out = []
-    for p in procs:
-        try:
-            if p.is_running() and p.status() != psutil.STATUS_ZOMBIE:
-                out.append(p)
-        except psutil.NoSuchProcess:
-            pass
-    return out
-
 
 def names(procs):
     out = []

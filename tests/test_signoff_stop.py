@@ -14,6 +14,7 @@ from gapass import layout, signoff
 from gapass.design import default_size
 from gapass.flow import netlist
 from gapass.ldo import Ldo
+from procwatch import living
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE = default_size()
@@ -27,19 +28,6 @@ def design(tmp_path_factory):
     layout.build_gds(SIZE, str(d / f"{TOP}.gds"))
     netlist(SIZE, d)
     return d / f"{TOP}.gds", d / f"{TOP}.cdl"
-
-
-def living(procs):
-    """Those of procs that still run (a zombie has finished; it waits only for its reaper)."""
-    out = []
-    for p in procs:
-        try:
-            # name() is read here, while it lives, for the report
-            if p.is_running() and p.status() != psutil.STATUS_ZOMBIE and p.name():
-                out.append(p)
-        except psutil.NoSuchProcess:
-            pass
-    return out
 
 
 def naming(path):

@@ -71,7 +71,8 @@ Every package named in the brief is served; none is replaced.
 - Time (dll-2mA, December 2026, measured on 8 cores; on 2 cores the core-seconds / 2):
   `make corners` 5.1 min on 8 cores (2010 core-seconds with the rebuild of layout, DRC, LVS and
   extraction: about 17 min on 2 cores); `make mc` 9.3 min on 8 cores (4270 core-seconds: about
-  36 min on 2 cores); `make perf` 1 min on 8 cores. `make` (the short form) and CI: CI_TIME.
+  36 min on 2 cores); `make perf` 1 min on 8 cores. On 2 cores (taskset) a clean clone's `make`
+  (short form, venv included) takes about 4 min and the whole of `.ci/run` 13 min (792 s, 163 tests).
 - `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and
   34 / 93 core-seconds on the schematic (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162
   core-seconds extracted (1.7x, 2.0x); every figure the same both ways to 5e-8. Not the 5x aimed

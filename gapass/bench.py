@@ -24,12 +24,13 @@ measurements (measure.CROSSCHECKS): vout_noload_tran (start-up), iq_branches (su
 currents), psrr_at_100k (the .ac value at exactly the frequency) with psrr_100k_tran (sine fit),
 load_regulation_op and line_regulation_op (two .op points), vout_imax_tran (settled VCCS step),
 dropout_op (bisection on .op points), psrr_100k_oct (series ripple source, octave grid, ngspice
-meas), pm/ugf/gm_*_tian (Tian's formula at the same break, evaluated by ngspice on its own grid),
+meas), pm/ugf_*_tian (Tian's formula at the same break, evaluated by ngspice on its own grid; gm_*_tian
+read from that T),
 step_undershoot_g (VCCS load step, its own time step, ngspice meas).
 
 Loop gain: Middlebrook double injection at the EA-to-pass break (spicetext.split_gate); the pass
 gates and the Miller capacitor stay on the pass side, so the break gives the regulation loop.
-Gain margin: -|T| in dB where the phase of T first comes within 1 deg of -180 (loopgain.GM_PHASE).
+Gain margin: -|T| in dB where the phase of T first reaches -180 deg, read on splines (loopgain).
 
     python -m gapass.bench --netlist F --subckt NAME --corner typical [--corner slow_hot ...]
                            --view schematic --out figures.json [--jobs N] [--per-deck]
@@ -249,8 +250,10 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
             if "t_dc" not in r:
                 raise BenchError(f"tian_{tag}.txt holds no t_dc: the AC runs did not complete")
             ok = r["t_dc"] > 1.0
-            for k in ("pm", "ugf", "gm"):
+            for k in ("pm", "ugf"):
                 out[f"{k}_{tag}_tian"] = r.get(k, math.nan) if ok else math.nan
+            x = _real_cols(d / f"tian_t_{tag}.txt")          # Tian's T on its own grid
+            out[f"gm_{tag}_tian"] = gain_margin(x[:, 0], x[:, 1] + 1j * x[:, 2]) if ok else math.nan
         return out
     dcac("tian", dict(iload=imax,
                       tian_noload=lambda o: tian_control("noload", vprobe="vprobe", iinj="iinj", out=o),

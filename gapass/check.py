@@ -27,6 +27,7 @@ import numpy as np
 import yaml
 
 from .design import ROOT, SpecError, load_spec
+from .procs import write_whole
 
 UNMET = ROOT / "unmet.yaml"
 # How far a revised limit may move from the brief's figure, by unit (DEVELOPERS.md).
@@ -412,10 +413,7 @@ def main(argv=None):
         figures = [f for p in a.figures for f in json.loads(Path(p).read_text())]
         records = [r for p in a.mc for r in json.loads(Path(p).read_text())]
         views = a.views.split(",")
-        corners = None if a.full else [c for c in spec["ci_corners"] if any(f["corner"] == c for f in figures)] \
-            or None
-        if not a.full and figures:
-            corners = list(spec["ci_corners"])
+        corners = None if a.full else list(spec["ci_corners"])     # the short form: every CI corner
         table, failures = evaluate(figures, spec, unmet, corners, views, full=a.full) if figures else ([], [])
         stats = mc_stats(records, spec) if records else []
         failures += judge_mc(stats, spec, unmet)
@@ -442,9 +440,7 @@ def main(argv=None):
         print()
     print(render_unmet(unmet))
     if a.out:
-        tmp = Path(a.out + ".part")
-        tmp.write_text(json.dumps(dict(table=table, mc=stats, failures=failures), indent=1, default=str))
-        tmp.replace(a.out)
+        write_whole(a.out, json.dumps(dict(table=table, mc=stats, failures=failures), indent=1, default=str))
     if failures:
         print("\nspec check FAILED:")
         for f in failures:

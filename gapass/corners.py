@@ -16,7 +16,9 @@ from pathlib import Path
 import yaml
 
 from . import procs
-from .bench import TRAN, spec_settings
+from .bench import DCAC, TRAN, spec_settings
+from .measure import crosscheck
+from .procs import write_whole
 from .check import evaluate, render_worst, worst_by_row
 from .design import ROOT, SpecError, corner_id, load_spec
 from .runner import report_errors, run_jobs, plan_jobs, write_json
@@ -80,6 +82,14 @@ def report(figs, size, spec=None):
     return dict(size=size, corners=len({f["corner"] for f in figs}), views=views, rows=rows), table
 
 
+def ci_gaps(report, ci_corners):
+    """The binding rows (row, view, corner) of a worst-corner report whose worst corner the CI
+    set lacks."""
+    have = {corner_id(c) for c in ci_corners.values()}
+    return [(r["row"], r["view"], r["corner"]) for r in report["rows"]
+            if r["binding"] and r["corner"] not in have]
+
+
 def load_report(size):
     p = ROOT / "reports" / size / "worst_corners.yaml"
     if not p.exists():
@@ -92,8 +102,7 @@ def sweep(netlist, subckt, imax, view, workdir, jobs, spec=None):
     spec = spec or load_spec()
     ss = spec_settings(spec)
     corners = all_corners(spec)
-    js = plan_jobs(netlist, subckt, corners, imax, view, workdir, ss, batched=True,
-                   benches=[b for b in _dcac_benches()])
+    js = plan_jobs(netlist, subckt, corners, imax, view, workdir, ss, batched=True, benches=list(DCAC))
     figs, errors = run_jobs(js, jobs, ss, label=f"corners {view} DC/AC")
     if errors:
         return figs, errors
@@ -103,11 +112,6 @@ def sweep(netlist, subckt, imax, view, workdir, jobs, spec=None):
     js = plan_jobs(netlist, subckt, tc, imax, view, workdir, ss, batched=True, benches=list(TRAN))
     f2, e2 = run_jobs(js, jobs, ss, label=f"corners {view} transient")
     return figs + f2, errors + e2
-
-
-def _dcac_benches():
-    from .bench import DCAC
-    return DCAC
 
 
 def main(argv=None):
@@ -140,6 +144,12 @@ def main(argv=None):
             report_errors(errors, "corners")
             print(f"corners: FAILED: {len(errors)} deck(s); no figures written", file=sys.stderr)
             return 1
+        # every figure against its independent second measurement, at every corner it ran
+        bad = crosscheck(figs)
+        if bad:
+            report_errors([f"cross-check: {b}" for b in bad], "corners")
+            print(f"corners: FAILED: {len(bad)} cross-check(s) disagree; no figures written", file=sys.stderr)
+            return 1
         write_json(a.out, figs)
         print(f"corners: {a.view}: {len(figs)} figures at {len({f['corner'] for f in figs})} corners "
               f"-> {a.out}", file=sys.stderr)
@@ -148,12 +158,10 @@ def main(argv=None):
     rep, table = report(figs, a.size, spec)
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".part")
     head = (f"# Worst corner of each row and view over spec.yaml's corner table ({rep['corners']} corners),\n"
             f"# written by `make corners SIZE={a.size}`; spec.yaml's ci_corners must hold each binding\n"
             f"# row's worst corner (tests/test_corners.py).\n")
-    tmp.write_text(head + yaml.safe_dump(rep, sort_keys=False, width=120))
-    tmp.replace(out)
+    write_whole(out, head + yaml.safe_dump(rep, sort_keys=False, width=120))
     print(render_worst(worst_by_row(table)))
     return 0
 

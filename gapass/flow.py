@@ -7,6 +7,7 @@ from pathlib import Path
 from .design import SpecError
 from .kit import KitError
 from .ldo import Ldo
+from .procs import write_whole
 
 
 def netlist(size, outdir):
@@ -20,7 +21,7 @@ def netlist(size, outdir):
 
 def merge(out, inputs):
     figs = [f for p in inputs for f in json.loads(Path(p).read_text())]
-    Path(out).write_text(json.dumps(figs, indent=1))
+    write_whole(out, json.dumps(figs, indent=1))
 
 
 def main(argv=None):

@@ -13,12 +13,14 @@ AC_FMIN = 1.0              # Hz: "from 1 Hz (or DC)"
 AC_PPD = 20                # points per decade (Middlebrook's grid, and the PSRR sweep's)
 LOOP_FMAX = 10e9           # Hz
 TIAN_PPD = 32              # Tian loop gain: its own grid
-# Gain margin is read where the phase of T first comes within 1 deg of -180 (not at -180 itself):
-# the extracted loop's phase can graze -180 near the local loop's resonance (-179.9 deg on one
-# grid, -180.2 on another at ff, res_typ, -40 C), and a margin read at -180 then jumps to a later
-# crossing 6 dB away depending on the grid. At a normal crossing the 1 deg costs a few hundredths
-# of a dB; at a graze it reads the graze on any grid. Tian's bench uses the same phase.
-GM_PHASE = -179.0
+# Gain margin: -dB |T| where the unwrapped phase of T first reaches -180 deg, read on cubic splines
+# of the phase and of log |T| against log f, GM_READ_PPD points a decade. The extracted loop's
+# phase runs within a few degrees of -180 for up to a decade at Imax: read by straight lines
+# between its grid points, Middlebrook's grid (20 a decade) and Tian's (32) put the crossing up to
+# a decade apart and the margins 5 dB apart at 5 of 405 corners; on the splines the two agree
+# to 0.02 dB at all 1620 loops of a sweep (both views, both loads; December 2026).
+GM_READ_PPD = 2000
+GM_PHASE = -180.0
 
 
 def middlebrook_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=AC_PPD, vprobe="vprobe", iinj="iinj",
@@ -43,10 +45,9 @@ def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", 
     hold `Vtx <node> <ea_node> DC 0 AC 0` and `Itx 0 <node> DC 0 AC 0` (node: the pass side).
     Run 1, voltage source only: B = probe current from the EA side to the pass side, D = v(node);
     run 2, current source only: A, C the same. T = X / (1 - X), X = 2 (A D - B C) - A + D
-    (Tian's "loop gain" is -T). Writes T (tian_t_<tag>.txt), and `t_dc`, `ugf pm` and `gm f180`
-    (tian_<tag>.txt), each group on a line of its own: |T| = 1 falling and the phase -180 deg falling, read by meas
-    (linear interpolation), PM = 180 + continuous phase of T at |T| = 1, GM = -dB |T| where the
-    phase first reaches GM_PHASE."""
+    (Tian's "loop gain" is -T). Writes T (tian_t_<tag>.txt; its gain margin is read from it by
+    gain_margin), and `t_dc` and `ugf pm` (tian_<tag>.txt), each on a line of its own: |T| = 1 falling and the phase -180 deg falling, read by meas
+    (linear interpolation), PM = 180 + continuous phase of T at |T| = 1."""
     ac = f"ac dec {ppd} {fmin:g} {fmax:g}"
     return "\n".join([
         "destroy all",
@@ -66,10 +67,6 @@ def tian_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=TIAN_PPD, vprobe="vtx", 
         "meas ac ph_ugf find tian_ph when tian_mag=1 fall=1",
         "let pm = 180 + ph_ugf",
         f"print ugf pm >> {out}tian_{tag}.txt",
-        f"meas ac f180 when tian_ph={GM_PHASE:g} fall=1",
-        "meas ac t180 find tian_mag at=f180",
-        "let gm = -20 * log10(t180)",
-        f"print gm f180 >> {out}tian_{tag}.txt",
     ])
 
 
@@ -110,16 +107,19 @@ def crossover(f, t):
 # reading results
 # --------------------------------------------------------------------------------------------
 
-def gain_margin(f, t, phase=GM_PHASE):
+def gain_margin(f, t, phase=GM_PHASE, ppd=GM_READ_PPD):
     """-20 log10 |T| where the phase of T (unwrapped from the lowest frequency, 0 deg at DC for
-    negative feedback) first falls through `phase`; log-frequency interpolation. NaN if the phase
-    never gets there in the sweep."""
+    negative feedback) first falls through `phase`, both read on cubic splines against log f
+    (see GM_READ_PPD). NaN if the phase never gets there in the sweep."""
+    from scipy.interpolate import CubicSpline
     ph = np.degrees(np.unwrap(np.angle(t)))
     ph -= 360.0 * np.round(ph[0] / 360.0)
-    past = np.nonzero(ph <= phase)[0]
+    lf = np.log10(f)
+    x = np.arange(lf[0], lf[-1], 1.0 / ppd)
+    p = CubicSpline(lf, ph)(x)
+    past = np.nonzero(p <= phase)[0]
     if len(past) == 0 or past[0] == 0:
         return math.nan
     k = past[0]
-    x = (phase - ph[k - 1]) / (ph[k] - ph[k - 1])
-    lm = np.log10(np.abs(t[k - 1:k + 1]))
-    return float(-20.0 * (lm[0] + x * (lm[1] - lm[0])))
+    xc = x[k - 1] + (phase - p[k - 1]) / (p[k] - p[k - 1]) * (x[k] - x[k - 1])
+    return float(-20.0 * CubicSpline(lf, np.log10(np.abs(t)))(xc))

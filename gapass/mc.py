@@ -2,8 +2,8 @@
 
 Each corner's MOS, RES and CAP libraries are taken from the kit's local-mismatch sections (the
 corner's section name + spec.yaml's `monte_carlo.sections` suffix: mos_ff -> mos_ff_mismatch).
-Run k draws with `setseed seed_base + k` then `reset` (ngspice draws again at every reset; `set
-rndseed` does not reproduce), then runs the primary DC/AC benches (op, line, dropout, psrr_ac,
+Run k draws with `setseed seed_base + k` then `reset` (ngspice draws again at every reset, and
+this is the way of seeding that reproduces), then runs the primary DC/AC benches (op, line, dropout, psrr_ac,
 loop_noload, loop_imax: bench.PRIMARY) with the same control lines and measurements as the
 corner sweep: at typical all of them, at a row's worst corner those of the rows it is worst for. Runs
 are cut into chunks of CHUNK, one ngspice process a chunk, so run k gives the same figures

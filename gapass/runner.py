@@ -11,9 +11,7 @@ reported with its folder and its log's first error line; figures are written onl
 (write_json: temporary name, then rename)."""
 import json
 import math
-import os
 import re
-import shutil
 import sys
 import time
 from collections import OrderedDict
@@ -21,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import procs
-from .bench import (DCAC, PER_TEMP, BenchError, branch_chunks, dcac_control, dcac_deck, dcac_netlist,
+from .bench import (DCAC, BenchError, branch_chunks, dcac_control, dcac_deck, dcac_netlist,
                     figures_of, plan, spec_settings, write_deck)
 from .design import corner_id
 from .kit import find_kit
@@ -30,21 +28,15 @@ NGSPICE_WATCHDOG_S = 3600     # a hung ngspice is stopped (a normal batch takes 
 
 
 def fresh_folder(folder):
-    """An empty run folder: nothing of an earlier run can be read as this run's result."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
+    """An empty run folder (one that held a deck before, or none): nothing of an earlier run can
+    be read as this run's result."""
+    return procs.fresh_dir(folder, "deck.sp")
 
 
 def write_json(path, data):
     """Write JSON under a temporary name and rename it when whole."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".part")
-    tmp.write_text(json.dumps(data, indent=1) + "\n")
-    os.replace(tmp, path)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    return procs.write_whole(path, json.dumps(data, indent=1) + "\n")
 
 
 _ERR = re.compile(r"\berror\b|no convergence|timestep too small|aborted", re.I)

@@ -8,7 +8,7 @@ import re
 import pytest
 
 from gapass.check import evaluate, fmt_limit, worst_by_row
-from gapass.corners import TRANSIENT_AT, all_corners, load_report, parse_corner_id, transient_corners
+from gapass.corners import TRANSIENT_AT, all_corners, ci_gaps, load_report, parse_corner_id, transient_corners
 from gapass.design import ROOT, corner_id, load_spec
 
 spec = load_spec()
@@ -40,9 +40,12 @@ def test_ci_set_holds_every_binding_rows_worst_corner(size):
     binding = [r for r in rep["rows"] if r["binding"]]
     assert {(r["row"], r["view"]) for r in binding} == {
         (n, v) for n, r in rows.items() if r["binding"] for v in ("schematic", "extracted")}
-    missing = [f"{r['row']} ({r['view']}): {r['corner']}" for r in binding if r["corner"] not in ci_ids]
-    assert not missing, f"spec.yaml ci_corners lacks the worst corner of {missing}"
+    assert ci_gaps(rep, spec["ci_corners"]) == [], "spec.yaml ci_corners lacks a row's worst corner"
     assert "typical" in spec["ci_corners"]
+    # planted: the IQ corner taken out of the set, or moved by one VIN step, is a gap on both views
+    for bad in ({k: v for k, v in spec["ci_corners"].items() if k != "iq_worst"},
+                dict(spec["ci_corners"], iq_worst=dict(spec["ci_corners"]["iq_worst"], vin=1.2))):
+        assert sorted(g[:2] for g in ci_gaps(rep, bad)) == [("iq", "extracted"), ("iq", "schematic")]
 
 
 @pytest.mark.parametrize("size", SIZES_WITH_REPORT)

@@ -223,7 +223,7 @@ def exact_gain_margin(tfun, phase=bench.GM_PHASE):
 
 
 def test_gain_margin_on_the_three_pole_toy(tmp_path):
-    """Middlebrook's T read by gain_margin and Tian's ngspice meas both give the analytic gain
+    """Middlebrook's T and Tian's T (each simulated on its own grid) both give the analytic gain
     margin of the three-pole toy loop; 6 dB (a factor of 2 in T) is far outside their agreement."""
     (tmp_path / "m").mkdir()
     (tmp_path / "t").mkdir()
@@ -232,17 +232,21 @@ def test_gain_margin_on_the_three_pole_toy(tmp_path):
     want = exact_gain_margin(t_thevenin)
     assert 3 < want < 40
     assert bench.gain_margin(f, t) == pytest.approx(want, abs=0.1)
-    assert r["gm"] == pytest.approx(want, abs=0.1)
+    ft, tt, _ = run_tian_toy("toy_loop_thevenin.sp", tmp_path / "t")
+    assert bench.gain_margin(ft, tt) == pytest.approx(want, abs=0.1)
     assert bench.gain_margin(f, 2 * t) == pytest.approx(want - 20 * math.log10(2), abs=0.1)
 
 
-def test_gain_margin_reads_a_graze_of_minus_180_on_any_grid():
-    """A phase that dips to -179.5 deg and comes back, then crosses later: the margin is read at
-    the dip whatever the grid (it reaches GM_PHASE there), not 6 dB later."""
-    f = np.logspace(0, 10, 401)
-    ph = -90 - 89.5 * np.exp(-((np.log10(f) - 7.5) / 0.2) ** 2) - 200 * (np.log10(f) > 8.5) * (np.log10(f) - 8.5)
+def test_gain_margin_reads_a_phase_that_just_crosses_minus_180_on_any_grid():
+    """A phase that dips 1 deg past -180 and comes back, then crosses for good a decade later (as
+    the extracted loop's at Imax): the margin is read at the dip on every grid from 20 to 4 points
+    a decade (the dip's centre on none of them), not at the later crossing 20 dB away."""
+    f = np.logspace(0, 10, 401)                               # 40 points a decade
+    c, w = 7.53, 0.3
+    ph = -90 - 91 * np.exp(-((np.log10(f) - c) / w) ** 2) - 200 * (np.log10(f) > 8.5) * (np.log10(f) - 8.5)
     mag = 1e4 / (1 + f / 1e3)
     t = mag * np.exp(1j * np.radians(ph))
-    for step in (1, 2, 3):
-        gm = bench.gain_margin(f[::step], t[::step])
-        assert gm == pytest.approx(-20 * math.log10(mag[np.argmin(np.abs(f - 10 ** 7.5))]), abs=1.5), step
+    f_cross = 10 ** (c - w * math.sqrt(math.log(91 / 90)))     # where the dip first reaches -180
+    at_dip = -20 * math.log10(1e4 / (1 + f_cross / 1e3))
+    for step in (2, 4, 6, 10):
+        assert bench.gain_margin(f[::step], t[::step]) == pytest.approx(at_dip, abs=0.5), step

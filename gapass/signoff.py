@@ -51,10 +51,14 @@ def count_lyrdb(path):
 
 DRC_DECKS = ("main", "sg13g2_maximal")    # main rules, extra rules: both must have run
 # The kit's extra-rules deck has crashed (segfault) and hung on a layout that then ran clean in
-# 30 s. Such a run gives no verdict, so it is run again, at most DRC_ATTEMPTS times in all; the
-# watchdog is 30x a normal run and only turns a hang into such a verdict-less run.
-DRC_ATTEMPTS = 2
+# 30 s, and on one CI host it died twice in a row on the same layout (exit 1, no completion line)
+# that ran clean here 20 times out of 20 on 2 cores. Such a run gives no verdict, so it is run
+# again, at most DRC_ATTEMPTS times in all; every retry runs KLayout with one thread (another code
+# path than the tiled, threaded one), and the log tail of each failed deck is printed so the next
+# failure says why. The watchdog is 30x a normal run and only turns a hang into such a run.
+DRC_ATTEMPTS = 3
 DRC_WATCHDOG_S = 900
+DRC_LOG_TAIL = 12          # lines of a failed deck's log printed
 
 
 def _drc_incomplete(outdir, rc):
@@ -69,6 +73,16 @@ def _drc_incomplete(outdir, rc):
     return None
 
 
+def _drc_log_tails(outdir):
+    """The last lines of the runner's log and of each deck's log, for the error message."""
+    out = []
+    for log in [outdir / "drc.log"] + sorted(outdir.glob("*_*.log")):
+        if log.exists():
+            lines = log.read_text(errors="replace").splitlines()[-DRC_LOG_TAIL:]
+            out.append(f"--- {log.name}\n" + "\n".join(lines))
+    return "\n".join(out)
+
+
 def drc(gds, outdir, topcell=None, threads=3):
     """Full deck (main + extra rules), no density. Returns violations, by_rule, report.
 
@@ -81,13 +95,16 @@ def drc(gds, outdir, topcell=None, threads=3):
     if topcell:
         cmd.append(f"--topcell={topcell}")
     for attempt in range(1, DRC_ATTEMPTS + 1):
-        rc, secs = _run(cmd, outdir, "drc.log", [gds], watchdog=DRC_WATCHDOG_S)
+        run_cmd = cmd if attempt == 1 else [a if not a.startswith("--density_thr=") else "--density_thr=1"
+                                            for a in cmd]
+        rc, secs = _run(run_cmd, outdir, "drc.log", [gds], watchdog=DRC_WATCHDOG_S)
         problem = _drc_incomplete(outdir, rc)
         if problem is None:
             break
+        print(f"DRC run {attempt}: {problem}; the logs end:\n{_drc_log_tails(outdir)}", file=sys.stderr)
         if attempt == DRC_ATTEMPTS:
             raise RuntimeError(f"{problem} in each of {DRC_ATTEMPTS} runs; see {outdir}")
-        print(f"DRC run {attempt}: {problem}; running it once more", file=sys.stderr)
+        print(f"DRC run {attempt}: running it once more, with one thread", file=sys.stderr)
     # The runner writes one .lyrdb per deck and a merged *_full.lyrdb; read the merged one if present.
     reports = sorted(outdir.glob("*_full.lyrdb")) or sorted(outdir.glob("*.lyrdb"))
     by_rule = {}

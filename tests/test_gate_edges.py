@@ -49,3 +49,35 @@ def test_drc_run_without_verdict_is_caught(tmp_path):
     for missing in signoff.DRC_DECKS:                                       # one deck died half-way
         write_run(tmp_path, [d for d in signoff.DRC_DECKS if d != missing])
         assert missing in signoff._drc_incomplete(tmp_path, -11)
+
+
+def fake_runs(monkeypatch, complete_on):
+    """signoff._run replaced: attempt k (1-based) writes a finished run only when k is in complete_on.
+    Returns the list of commands it was given."""
+    seen = []
+
+    def run(cmd, outdir, log_name, inputs, watchdog=None):
+        seen.append(cmd)
+        outdir.mkdir(parents=True, exist_ok=True)
+        for f in outdir.glob("*"):
+            f.unlink()
+        write_run(outdir, signoff.DRC_DECKS if len(seen) in complete_on else ["main"])
+        return (0 if len(seen) in complete_on else 1), 1.0
+    monkeypatch.setattr(signoff, "_run", run)
+    monkeypatch.setattr(signoff, "find_kit", lambda: type("K", (), {"drc_runner": "run_drc.py"})())
+    return seen
+
+
+def test_drc_retry_runs_with_one_thread(tmp_path, monkeypatch):
+    """A run whose extra-rules deck died is run again with one KLayout thread and then counts."""
+    seen = fake_runs(monkeypatch, complete_on={2})
+    r = signoff.drc(tmp_path / "x.gds", tmp_path / "drc", threads=3)
+    assert r["violations"] == 0 and len(seen) == 2
+    assert "--density_thr=3" in seen[0] and "--density_thr=1" in seen[1]
+
+
+def test_drc_without_verdict_in_every_attempt_fails(tmp_path, monkeypatch):
+    seen = fake_runs(monkeypatch, complete_on=set())
+    with pytest.raises(RuntimeError, match="sg13g2_maximal did not complete"):
+        signoff.drc(tmp_path / "x.gds", tmp_path / "drc")
+    assert len(seen) == signoff.DRC_ATTEMPTS

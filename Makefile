@@ -37,7 +37,7 @@ if [ $$rc -ne 0 ]; then cat $(2)/check.txt; echo "make: the spec check failed (t
 exit $$rc
 endef
 
-.PHONY: all validate venv netlist layout drc lvs pex bench check corners mc perf unmet test clean
+.PHONY: all validate venv netlist layout drc lvs pex bench check corners mc perf unmet hand test clean
 .DELETE_ON_ERROR:
 
 # `make` with nothing left to do prints the last table again.
@@ -125,6 +125,13 @@ $(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json unmet.yaml
 perf: $(B)/$(TOP).spice $(B)/$(TOP).pex.spice
 	$(PY) -m gapass.perf --netlist $(B)/$(TOP).spice --netlist $(B)/$(TOP).pex.spice --subckt $(TOP) \
 	    --size $(SIZE) --jobs $(JOBS) --workdir $(B)/perf
+
+# Hand analysis (gapass/hand.py): first-order formulas over the devices' ngspice .op, each beside an
+# independent simulation (benches, .ac, Monte Carlo) with its ratio and band; fails on a ratio outside
+# its band. Its own ~20 small ngspice runs, on at most 3 cores (OpenBLAS keeps one thread a process:
+# gapass/__init__.py).
+hand: | validate venv
+	$(PY) -m gapass.hand --size $(SIZE) --out $(B)/hand.txt --jobs $(if $(filter 1 2,$(JOBS)),$(JOBS),3)
 
 unmet: | venv
 	@$(PY) -c "from gapass.check import load_unmet, render_unmet; print(render_unmet(load_unmet()))"

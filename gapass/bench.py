@@ -6,12 +6,12 @@ benches wire the block by port name, read from its .subckt line.
 
 Two kinds of bench:
 - DC/AC benches (op, branches, line, dropout, dropout_op, psrr_ac, psrr_oct, loop_noload,
-  loop_imax, tian) share one circuit (benches/dcac.sp.j2: the block with its EA-to-pass break and
+  loop_imax, tian, zout) share one circuit (benches/dcac.sp.j2: the block with its EA-to-pass break and
   its VIN branches split by 0 V sources, every AC source at 0), and each is a few .control lines
   (benches/dcac/<bench>.j2) that set the state they need and put it back. So one ngspice process
   can run them all, corner after corner (`option temp`, `alter vvin`: gapass.runner's batches), or
   one deck per bench (the way of the first issue; `gapass.perf` compares the two).
-- transient benches (step, startup, psrr_tran, step_g) are whole decks of their own.
+- transient benches (step, startup, psrr_tran, step_g, ring) are whole decks of their own.
 
 Each deck's results land in <corner>/<bench>/ under its run folder and are read by that bench's
 parse function, the same in both ways. The line, dropout and dropout_op benches sweep VIN
@@ -19,14 +19,16 @@ themselves: a batch runs them once per temperature and gives their figures to ev
 
 Figures (spec.yaml units): vout_noload, vout_imax [V], iq [uA], load_regulation,
 line_regulation [mV], dropout [mV], psrr_100k [dB], pm_noload, pm_imax [deg], gm_noload,
-gm_imax [dB], ugf_noload, ugf_imax [Hz], step_undershoot [mV], and the independent second
+gm_imax [dB], ugf_noload, ugf_imax [Hz], damping_noload, damping_mid, damping_imax [1] (zout:
+gapass.damping), step_undershoot [mV], and the independent second
 measurements (measure.CROSSCHECKS): vout_noload_tran (start-up), iq_branches (sum of branch
 currents), psrr_at_100k (the .ac value at exactly the frequency) with psrr_100k_tran (sine fit),
 load_regulation_op and line_regulation_op (two .op points), vout_imax_tran (settled VCCS step),
 dropout_op (bisection on .op points), psrr_100k_oct (series ripple source, octave grid, ngspice
 meas), pm/ugf_*_tian (Tian's formula at the same break, evaluated by ngspice on its own grid; gm_*_tian
 read from that T),
-step_undershoot_g (VCCS load step, its own time step, ngspice meas).
+step_undershoot_g (VCCS load step, its own time step, ngspice meas), damping_*_tran (ring: the
+ring-down after a small load step, fitted; gapass.damping).
 
 Loop gain: Middlebrook double injection at the EA-to-pass break (spicetext.split_gate); the pass
 gates and the Miller capacitor stay on the pass side, so the break gives the regulation loop.
@@ -54,6 +56,7 @@ from .measure import (CROSSCHECKS, _complex_cols, _db_atten, _named, _printed, _
                       crosscheck, dropout_from_sweep, sine_amplitude)
 from .loopgain import (AC_FMIN, AC_PPD, GM_PHASE, LOOP_FMAX, TIAN_PPD, crossover, gain_margin,  # noqa: F401
                        middlebrook_control, read_loop, tian_control)
+from . import damping
 
 TEMPLATES = Path(__file__).resolve().parent / "benches"
 
@@ -85,10 +88,10 @@ STEPG_WINDOW = 0.1e-6      # VOUT at Imax (vout_imax_tran): mean over this windo
 STEPG_SETTLE = 0.3e-6      # VOUT may move at most STARTUP_SETTLE_TOL over this window before it
 
 DCAC = ("op", "branches", "line", "dropout", "dropout_op", "psrr_ac", "psrr_oct", "loop_noload",
-        "loop_imax", "tian")
-TRAN = ("step", "startup", "psrr_tran", "step_g")
+        "loop_imax", "tian", "zout")
+TRAN = ("step", "startup", "psrr_tran", "step_g", "ring")
 PER_TEMP = ("line", "dropout", "dropout_op")     # they sweep VIN themselves
-PRIMARY = ("op", "dropout", "psrr_ac", "loop_noload", "loop_imax")   # the binding rows' benches
+PRIMARY = ("op", "dropout", "psrr_ac", "loop_noload", "loop_imax", "zout")   # the binding rows' benches
 
 _DECK_FIGS = {"op": ["vout_noload", "vout_imax", "iq", "load_regulation", "load_regulation_op"],
               "branches": ["iq_branches"], "line": ["line_regulation", "line_regulation_op"],
@@ -99,7 +102,9 @@ _DECK_FIGS = {"op": ["vout_noload", "vout_imax", "iq", "load_regulation", "load_
               "tian": ["pm_noload_tian", "ugf_noload_tian", "gm_noload_tian",
                        "pm_imax_tian", "ugf_imax_tian", "gm_imax_tian"],
               "step": ["step_undershoot"], "startup": ["vout_noload_tran"],
-              "psrr_tran": ["psrr_100k_tran"], "step_g": ["step_undershoot_g", "vout_imax_tran"]}
+              "psrr_tran": ["psrr_100k_tran"], "step_g": ["step_undershoot_g", "vout_imax_tran"],
+              "zout": [f"damping_{t}" for t, _ in damping.LOADS],
+              "ring": [f"damping_{t}_tran" for t, _ in damping.LOADS]}
 
 
 def benches_for(rows):
@@ -146,11 +151,11 @@ def _units(ss):
             "psrr_100k_tran": "psrr_100k", "load_regulation_op": "load_regulation",
             "vout_imax_tran": "vout_imax", "dropout_op": "dropout", "psrr_100k_oct": "psrr_100k",
             "pm_noload_tian": "pm_noload", "pm_imax_tian": "pm_imax",
-            "step_undershoot_g": "step_undershoot"}
+            "step_undershoot_g": "step_undershoot", "gm_noload_tian": "gm_noload", "gm_imax_tian": "gm_imax",
+            **{f"damping_{t}_tran": f"damping_{t}" for t, _ in damping.LOADS}}
     for k, v in prim.items():
         u[k] = u[v]
     u.update(ugf_noload="Hz", ugf_imax="Hz", ugf_noload_tian="Hz", ugf_imax_tian="Hz",
-             gm_noload="dB", gm_imax="dB", gm_noload_tian="dB", gm_imax_tian="dB",
              line_regulation="mV", line_regulation_op="mV")
     return u
 
@@ -259,6 +264,7 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
                       tian_noload=lambda o: tian_control("noload", vprobe="vprobe", iinj="iinj", out=o),
                       tian_imax=lambda o: tian_control("imax", vprobe="vprobe", iinj="iinj", out=o)),
          tian_parse)
+    dcac("zout", damping.zout_context(imax), damping.zout_parse)
 
     # ---- transient decks ----
     def step_parse(d):
@@ -306,6 +312,9 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
                       dict(t_on=STEPG_T_ON, t_rise=ss["t_rise"], t_off=t_off, gm=imax, v_on=1.0,
                            t_stop=t_off + ss["t_rise"] + STEPG_AFTER, t_max=STEPG_TMAX,
                            t_window=STEPG_WINDOW, t_settle=STEPG_SETTLE), "plain", step_g_parse))
+    decks.append(Deck("ring", "ring.sp.j2", dict(step_frac=damping.RING_STEP_FRAC, rise=damping.RING_RISE,
+                                                 ring=damping.ring_lines(damping.ring_steps(imax))),
+                      "plain", damping.ring_parse))
 
     if benches is not None:
         unknown = set(benches) - set(_DECK_FIGS)

@@ -14,6 +14,9 @@ Verdict rules:
   truth (another worst value, or, in a full sweep, another count): the list stays true;
 - a binding figure that was not measured fails (nothing is skipped but the unmet list);
 - stretch rows are printed and gate nothing.
+Rows of our own (spec.yaml `source: own`: limits that are not the brief's) are judged, printed and
+gate like the brief's; the tables mark them "(own)" beside the limit in the brief column and in the
+worst-corner table, so no figure of ours reads as the brief's.
 A row holds under mismatch when no run fails (failing_runs_max) and mean -/+ sigma_k sigma lies
 inside its limit (spec.yaml monte_carlo).
 """
@@ -30,7 +33,8 @@ from .design import ROOT, SpecError, load_spec
 from .procs import write_whole
 
 UNMET = ROOT / "unmet.yaml"
-# How far a revised limit may move from the brief's figure, by unit (DEVELOPERS.md).
+# How far a revised limit may move from the brief's figure, by unit (DEVELOPERS.md): 6 dB, 10 deg;
+# every other unit (V, mV, uA, ns, and the dimensionless "1" of the damping row) a factor of 2.
 REVISION_BOUND = {"dB": ("add", 6.0), "deg": ("add", 10.0)}
 # An unmet entry's worst value holds to this fraction of the row's scale (the half window, or
 # the limit): room for the entry's rounding and for the last digits of another machine, far
@@ -88,6 +92,16 @@ def judge(row, value):
     return m >= 0, m
 
 
+def is_own(row):
+    """A row whose limit is ours, not the brief's (spec.yaml `source: own`)."""
+    return row.get("source", "brief") == "own"
+
+
+def fmt_brief(row):
+    """The brief column: the unrevised limit, marked when it is our figure."""
+    return fmt_limit(row, revised=False) + (" (own)" if is_own(row) else "")
+
+
 def fmt_limit(row, revised=True):
     r = dict(row)
     if not revised:
@@ -134,7 +148,7 @@ def evaluate(figures, spec, unmet, corners=None, views=("schematic", "extracted"
                     ok, margin = judge(row, value)
                     table.append(dict(row=row["name"], figure=fig, corner=corner, view=view, value=value,
                                       pvt=(f or {}).get("pvt") or corner, unit=row["unit"],
-                                      limit=fmt_limit(row), brief=fmt_limit(row, revised=False),
+                                      limit=fmt_limit(row), brief=fmt_brief(row), own=is_own(row),
                                       margin=margin, passed=ok, binding=row["binding"]))
     for row in spec["rows"]:
         if row["binding"]:
@@ -310,7 +324,7 @@ def worst_by_row(table):
         out.append(dict(row=row, view=view, figure=w["figure"], corner=w["corner"], pvt=w["pvt"],
                         value=w["value"], unit=w["unit"], margin=m, limit=w["limit"],
                         failing=sum(1 for mm, _ in per.values() if mm < 0), corners=len(per),
-                        binding=w["binding"]))
+                        binding=w["binding"], own=w.get("own", False)))
     return out
 
 
@@ -319,8 +333,9 @@ def render_worst(worst):
     lines = [head]
     for w in worst:
         v = "n/a" if w["value"] is None else f"{w['value']:.4g}"
+        note = ("" if w["binding"] else "stretch: gates nothing") + (" (own: not the brief's)" if w.get("own") else "")
         lines.append((w["row"], w["view"], v, w["unit"], w["limit"], w["corner"], f"{w['margin']:+.3g}",
-                      f"{w['failing']} of {w['corners']}", "" if w["binding"] else "stretch: gates nothing"))
+                      f"{w['failing']} of {w['corners']}", note.strip()))
     wd = [max(len(str(l[i])) for l in lines) for i in range(len(head))]
     return "\n".join("  ".join(str(c).ljust(wd[i]) for i, c in enumerate(l)).rstrip() for l in lines)
 

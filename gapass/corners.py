@@ -23,13 +23,14 @@ from .check import evaluate, render_worst, worst_by_row
 from .design import ROOT, SpecError, corner_id, load_spec
 from .runner import report_errors, run_jobs, plan_jobs, write_json
 
-# Transient benches (load step, its VCCS twin, start-up, the PSRR sine) run where the DC/AC data
-# says they are hardest: the slowest loop at no load (smallest UGF: the step from no load is
-# answered last), the least phase margin at no load and at Imax (most ringing after a step and
-# at the end of start-up), the weakest bias (smallest IQ: slowest start-up) and the least PSRR
-# (the sine's own corner).
+# Transient benches (load step, its VCCS twin, start-up, the PSRR sine, the ring-down) run where
+# the DC/AC data says they are hardest: the slowest loop at no load (smallest UGF: the step from
+# no load is answered last), the least phase margin at no load and at Imax (most ringing after a
+# step and at the end of start-up), the weakest bias (smallest IQ: slowest start-up), the least
+# PSRR (the sine's own corner) and the least damping of Zout at each load (the ring-down's own
+# corners: its cross-check then runs where the damping row is tightest).
 TRANSIENT_AT = (("ugf_noload", min), ("pm_noload", min), ("pm_imax", min), ("iq", min),
-                ("psrr_100k", min))
+                ("psrr_100k", min), ("damping_noload", min), ("damping_mid", min), ("damping_imax", min))
 
 
 def all_corners(spec=None):

@@ -3,8 +3,9 @@
 Each corner's MOS, RES and CAP libraries are taken from the kit's local-mismatch sections (the
 corner's section name + spec.yaml's `monte_carlo.sections` suffix: mos_ff -> mos_ff_mismatch).
 Run k draws with `setseed seed_base + k` then `reset` (ngspice draws again at every reset, and
-this is the way of seeding that reproduces), then runs the primary DC/AC benches (op, line, dropout, psrr_ac,
-loop_noload, loop_imax: bench.PRIMARY) with the same control lines and measurements as the
+this is the way of seeding that reproduces), then runs the primary DC/AC benches (op, dropout, psrr_ac,
+loop_noload, loop_imax, zout: bench.PRIMARY, the benches of the binding rows) with the same control
+lines and measurements as the
 corner sweep: at typical all of them, at a row's worst corner those of the rows it is worst for. Runs
 are cut into chunks of CHUNK, one ngspice process a chunk, so run k gives the same figures
 whatever the number of workers. Statistics and the verdict are in gapass.check (mc_stats).

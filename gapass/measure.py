@@ -100,6 +100,20 @@ def _db_atten(h):
 
 # (independent, primary, tolerance, unit of the tolerance): loose enough for the two methods'
 # numerical differences, tight enough to catch a factor of 2 or a swapped sign.
+# "zeta" (the damping pairs): relative to the primary, compared only where the pair is resonant
+# enough to read (either value below ZETA_GATE); a value above damping.ZETA_NONE (1, the most
+# either reading gives) is no reading at all and always flagged. Either value, not both: a
+# resonance one method sees and the other does not is a disagreement, and a factor of 2 that
+# lifts one reading past the gate must still be caught. The fit of Zout and the fit of the
+# ring-down agreed within 7.7 % at the six corners where a sweep of dll-2mA ran the ring-down
+# (schematic, December 2026; both fit overlapping, heavily damped modes); 25 % leaves room for the
+# extracted view's extra poles, and a factor of 2 (50 % or 100 % off) is far outside.
+# ZETA_GATE 0.6 (1.2x the 0.5 limit), not 0.8: on the redesigned block the two methods read 0.66 /
+# 0.88 and 0.70 / 0.90 at two -40 C corners, each counting a well-damped pair near its own
+# significance threshold (damping.MODE_MIN) that the other leaves out. Above 0.6 on both sides no
+# reading is near the limit; every factor of 2 that could hide a miss (a true zeta below 0.5 read
+# as 1 or more) leaves the other reading below 0.6 and is caught.
+ZETA_GATE = 0.6
 CROSSCHECKS = [
     ("iq_branches", "iq", 0.01, "rel"),
     ("vout_noload_tran", "vout_noload", 0.5e-3, "V"),
@@ -116,6 +130,9 @@ CROSSCHECKS = [
     ("gm_noload_tian", "gm_noload", 0.5, "dB"),
     ("gm_imax_tian", "gm_imax", 0.5, "dB"),
     ("line_regulation_op", "line_regulation", 0.05, "mV"),
+    ("damping_noload_tran", "damping_noload", 0.25, "zeta"),
+    ("damping_mid_tran", "damping_mid", 0.25, "zeta"),
+    ("damping_imax_tran", "damping_imax", 0.25, "zeta"),
 ]
 
 
@@ -124,7 +141,9 @@ def crosscheck(figures):
     a list of text lines, empty when all agree. A figure without value, or a second measurement
     without its primary, counts as a disagreement; a pair whose second bench did not run at a
     corner (the full sweep runs the transient benches only at some corners) is not compared
-    there (test_build holds every figure present at every CI corner)."""
+    there (test_build holds every figure present at every CI corner). Damping pairs: see
+    CROSSCHECKS."""
+    from .damping import ZETA_NONE
     val = {(f["name"], f["corner"], f["view"]): f["value"] for f in figures}
     keys = sorted({(f["corner"], f["view"]) for f in figures})
     bad = []
@@ -136,7 +155,15 @@ def crosscheck(figures):
             if a is None or b is None:
                 bad.append(f"{corner}/{view}: {sec} or {prim} not measured")
                 continue
-            err = abs(a - b) / max(abs(b), 1e-30) if how == "rel" else abs(a - b)
+            if how == "zeta":
+                off = [n for n, x in ((sec, a), (prim, b)) if x > ZETA_NONE]
+                if off:
+                    bad.append(f"{corner}/{view}: {sec}={a:.6g} vs {prim}={b:.6g}: {' and '.join(off)} "
+                               f"above {ZETA_NONE:g}, which no reading gives")
+                    continue
+                if min(a, b) >= ZETA_GATE:
+                    continue        # neither resonates enough to read a damping from
+            err = abs(a - b) / max(abs(b), 1e-30) if how in ("rel", "zeta") else abs(a - b)
             if err > tol:
                 bad.append(f"{corner}/{view}: {sec}={a:.6g} vs {prim}={b:.6g} ({how} {err:.3g} > {tol:g})")
         p, pa = val.get(("psrr_100k", corner, view)), val.get(("psrr_at_100k", corner, view))

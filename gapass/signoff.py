@@ -95,7 +95,7 @@ def drc(gds, outdir, topcell=None, threads=3):
     if topcell:
         cmd.append(f"--topcell={topcell}")
     for attempt in range(1, DRC_ATTEMPTS + 1):
-        run_cmd = cmd if attempt == 1 else [a if not a.startswith("--density_thr=") else "--density_thr=1"
+        run_cmd = cmd if attempt == 1 else ["--density_thr=1" if str(a).startswith("--density_thr=") else a
                                             for a in cmd]
         rc, secs = _run(run_cmd, outdir, "drc.log", [gds], watchdog=DRC_WATCHDOG_S)
         problem = _drc_incomplete(outdir, rc)

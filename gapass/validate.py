@@ -29,6 +29,8 @@ from .netlist import MODEL
 COUNTS = {"n_pass", "ng", "m", "k", "n_top", "n_bottom"}   # whole numbers, at least 1
 LENGTHS = {"w", "l"}                                       # micrometres, positive
 KINDS = ("window", "max", "min")
+SOURCES = ("brief", "own")   # a row's limit: the brief's figure, or ours (spec.yaml's head comment)
+OWN_WORDS = "not from the brief"
 EPS = 1e-6   # um, far below the 5 nm grid: a size equal to the kit's minimum passes despite rounding
 
 
@@ -146,6 +148,12 @@ def validate_spec(spec, path):
             _limit(c, row, "revised_limit", kind, where)
         if not isinstance(c.get(row, "binding", where), bool):
             c.fail(f"{where}.binding", f"{row['binding']!r} is not true or false")
+        source = row.get("source", "brief")
+        if source not in SOURCES:
+            c.fail(f"{where}.source", f"{source!r} is not one of {', '.join(SOURCES)}")
+        # a figure of our own is never printed as the brief's: its row says so in words
+        if source == "own" and OWN_WORDS not in " ".join(str(row.get("what", "")).split()):
+            c.fail(f"{where}.what", f"a row of our own (source: own) says '{OWN_WORDS}'")
         for k in ("freq_hz", "rise_s"):      # bench settings some rows carry
             if k in row:
                 c.get(row, k, where, "pos")

@@ -51,5 +51,5 @@ def test_batched_and_per_deck_agree(tmp_path):
     assert len(figs["batched"]) == len(figs["per-deck"])
     worst = perf.compare(figs["batched"], figs["per-deck"])
     assert {n for n in worst} == {x["name"] for x in figs["batched"]}
-    bad = {n: w for n, w in worst.items() if not w[0] <= perf.REL_TOL}
+    bad = {n: w for n, w in worst.items() if not w[0] <= perf.tol_of(n)}
     assert not bad, bad

@@ -81,12 +81,16 @@ def test_rewritten_netlist_has_other_pins_and_names(both):
 def test_same_figures_whatever_the_port_order_and_names(both):
     sch, ext, _ = both
     assert set(sch) == set(ext)
-    tol = {"V": 1e-5, "mV": 0.01, "uA": 1e-3, "dB": 5e-3, "deg": 0.01}
+    # damping: the ring-down fit of a weakly resonant state (zeta ~0.65) moved by up to 0.006 with
+    # the element order (the transient's time steps differ); the Zout fit by under 1e-3
+    tol = {"V": 1e-5, "mV": 0.01, "uA": 1e-3, "dB": 5e-3, "deg": 0.01, "1": 0.01}
     for name, f in sch.items():
         a, b = f["value"], ext[name]["value"]
         assert ext[name]["unit"] == f["unit"] and ext[name]["view"] == "extracted"
         if f["unit"] == "Hz":
             assert b == pytest.approx(a, rel=1e-4), name
+        elif f["bench"] == "zout":
+            assert b == pytest.approx(a, abs=1e-3), name
         else:
             assert b == pytest.approx(a, abs=tol[f["unit"]]), name
 

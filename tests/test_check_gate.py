@@ -6,7 +6,7 @@ import pytest
 
 import numpy as np
 
-from gapass.check import UNMET_TOL, evaluate, judge_mc, limit_of, mc_stats, scale_of
+from gapass.check import UNMET_TOL, evaluate, judge_mc, limit_of, mc_stats, render, render_worst, scale_of, worst_by_row
 from gapass.design import load_spec
 
 spec = load_spec()
@@ -56,6 +56,47 @@ def cases():
 def test_every_kind_and_side_is_covered():
     kinds = {(r["kind"], s) for r in spec["rows"] for s, l in zip(("low", "high"), limit_of(r)) if l is not None}
     assert kinds == {("window", "low"), ("window", "high"), ("max", "high"), ("min", "low")}
+
+
+def test_every_row_and_figure_has_its_just_past_case():
+    """Every figure of every row (the rows of our own too: gain margin at no load and Imax, and
+    the damping at three loads) has its case just past the limit on each of its sides."""
+    ids = {p.id for p in cases()}
+    for row in spec["rows"]:
+        for fig in row["figures"]:
+            for side, lim in zip(("low", "high"), limit_of(row)):
+                assert (lim is None) != (f"{row['name']}-{row['kind']}-{fig}-{side}" in ids), (fig, side)
+    for fig in ("gm_noload", "gm_imax", "damping_noload", "damping_mid", "damping_imax"):
+        assert any(i.endswith(f"-{fig}-low") for i in ids), fig
+
+
+@pytest.mark.parametrize("fig,past,ins", [("gm_noload", 9.99, 10.01), ("gm_imax", 9.99, 10.01),
+                                          ("damping_noload", 0.4995, 0.5005), ("damping_mid", 0.4995, 0.5005),
+                                          ("damping_imax", 0.4995, 0.5005)])
+def test_own_rows_just_past_fail(fig, past, ins):
+    """The own rows' limits written out (10 dB, 0.5): just below fails, just above passes, in both
+    views, and the row is named in the failure."""
+    row = next(r for r in spec["rows"] if fig in r["figures"])
+    for view in VIEWS:
+        _, failures = evaluate(with_value(all_passing(), fig, "typical", view, past), spec, [], CORNERS, VIEWS)
+        assert len(failures) == 1 and f"binding row {row['name']} " in failures[0] and view in failures[0]
+        _, failures = evaluate(with_value(all_passing(), fig, "typical", view, ins), spec, [], CORNERS, VIEWS)
+        assert failures == []
+
+
+def test_own_rows_print_like_the_others_and_say_so():
+    table, _ = evaluate(with_value(all_passing(), "damping_mid", "typical", "schematic", 0.3), spec, [],
+                        CORNERS, VIEWS)
+    text = render(table)
+    for name in ("gm_noload", "gm_imax", "damping"):
+        row = next(r for r in spec["rows"] if r["name"] == name)
+        lines = [l for l in text.splitlines() if l.split()[0] == name]
+        assert len(lines) == len(row["figures"]) * len(CORNERS) * len(VIEWS)
+        assert all("(own)" in l for l in lines)
+    assert not any("(own)" in l for l in text.splitlines() if l.split()[0] in ("vout", "pm_noload"))
+    worst = render_worst(worst_by_row(table))
+    line = next(l for l in worst.splitlines() if l.startswith("damping ") and " schematic " in l)
+    assert "0.3" in line and "1 of" in line and "own" in line
 
 
 def test_all_inside_passes():
@@ -144,7 +185,7 @@ def mc_verdict(values, unmet=(), name="iq"):
         judge_mc(stats, spec, list(unmet))
 
 
-@pytest.mark.parametrize("row_name", ["vout", "iq", "psrr_100k"])
+@pytest.mark.parametrize("row_name", ["vout", "iq", "psrr_100k", "gm_noload", "damping"])
 def test_monte_carlo_rule_each_side(row_name):
     """No failing run and mean -/+ k sigma inside: holds; k sigma just past the limit, or one run
     just past it, does not."""

@@ -43,9 +43,13 @@ def test_ci_set_holds_every_binding_rows_worst_corner(size):
     assert ci_gaps(rep, spec["ci_corners"]) == [], "spec.yaml ci_corners lacks a row's worst corner"
     assert "typical" in spec["ci_corners"]
     # planted: the IQ corner taken out of the set, or moved by one VIN step, is a gap on both views
+    # (and for every other row whose worst corner it is)
+    iq_cid = next(r["corner"] for r in binding if r["row"] == "iq")
+    shared = sorted((r["row"], r["view"]) for r in binding if r["corner"] == iq_cid)
+    assert {("iq", "extracted"), ("iq", "schematic")} <= set(shared)
     for bad in ({k: v for k, v in spec["ci_corners"].items() if k != "iq_worst"},
                 dict(spec["ci_corners"], iq_worst=dict(spec["ci_corners"]["iq_worst"], vin=1.2))):
-        assert sorted(g[:2] for g in ci_gaps(rep, bad)) == [("iq", "extracted"), ("iq", "schematic")]
+        assert sorted(g[:2] for g in ci_gaps(rep, bad)) == shared
 
 
 @pytest.mark.parametrize("size", SIZES_WITH_REPORT)

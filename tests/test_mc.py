@@ -43,3 +43,23 @@ def test_runs_are_reproducible_whatever_the_chunk(tmp_path):
         assert f"setseed {base + k}\nreset" in deck
     for lib in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch"):
         assert lib in deck
+
+
+def test_every_binding_rows_primary_bench_runs_under_monte_carlo():
+    """mc runs bench.PRIMARY (or, at a row's worst corner, that row's benches): every figure of every
+    binding row comes from them, the rows of our own too (gain margin: the loop benches; damping:
+    the Zout bench, its control lines in each run)."""
+    from gapass import bench
+    made = {f for b in bench.PRIMARY for f in bench._DECK_FIGS[b]}
+    for row in SPEC["rows"]:
+        if row["binding"]:
+            assert set(row["figures"]) <= made, row["name"]
+            assert set(row["figures"]) <= {f for b in bench.benches_for([row]) for f in bench._DECK_FIGS[b]}
+    rows = {r["name"]: r for r in SPEC["rows"]}
+    assert bench.benches_for([rows["damping"]]) == ["zout"]
+    assert bench.benches_for([rows["gm_noload"], rows["gm_imax"]]) == ["loop_noload", "loop_imax"]
+    typ = {k: v for k, v in SPEC["ci_corners"]["typical"].items() if k != "why"}
+    jobs, _ = mc.plan_mc("unused.sp", "blk", [("typical", typ, ["damping"])], SPEC["sizes"][SIZE]["imax"],
+                         "schematic", "unused", 2, SPEC)
+    steps = "\n".join(jobs[0].steps())
+    assert steps.count("alter izout acmag=1") == 2 and steps.count("alter izout acmag=0") == 2

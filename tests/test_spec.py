@@ -33,9 +33,31 @@ def test_binding_rows_match_brief():
     binding = re.search(r"Binding rows.*?\n\n", t, re.S)[0]
     # six lines in the brief; phase margin is one line for two conditions, so two rows here
     assert binding.count("\n- ") == 6
-    assert sorted(r["name"] for r in spec["rows"] if r["binding"]) == sorted(
+    assert sorted(r["name"] for r in spec["rows"] if r["binding"] and r.get("source", "brief") == "brief") == sorted(
         ["vout", "dropout", "iq", "load_regulation", "psrr_100k", "pm_noload", "pm_imax"])
     assert not rows["step_undershoot"]["binding"]
+
+
+def test_own_rows_are_marked_and_hold_our_figures():
+    """The stability rows of our own (issue 6): marked `source: own`, saying so in words, binding,
+    with our figures as their limits; every other row is the brief's."""
+    own = {n: r for n, r in rows.items() if r.get("source") == "own"}
+    assert set(own) == {"gm_noload", "gm_imax", "damping"}
+    assert all(r.get("source", "brief") in ("brief", "own") for r in rows.values())
+    for r in own.values():
+        assert r["binding"] and r["kind"] == "min" and r["revised_limit"] is None
+        assert "not from the brief" in " ".join(r["what"].split())
+    # gain margin: one row per load, as pm_noload / pm_imax
+    for load in ("noload", "imax"):
+        r = own[f"gm_{load}"]
+        assert r["figures"] == [f"gm_{load}"] and r["unit"] == "dB" and r["brief_limit"] == 10
+        assert r["conditions"].split(",")[0] == rows[f"pm_{load}"]["conditions"].split(",")[0]
+    d = own["damping"]
+    assert d["figures"] == ["damping_noload", "damping_mid", "damping_imax"]
+    assert d["unit"] == "1" and spec["units"]["1"] == 1.0 and d["brief_limit"] == 0.5
+    # the limits the check uses are these
+    assert limit_of(own["gm_noload"]) == limit_of(own["gm_imax"]) == (10.0, None)
+    assert limit_of(d) == (0.5, None)
 
 
 def test_limits_used_by_the_check_are_the_table_values():
@@ -93,6 +115,8 @@ def test_corner_table_matches_brief_and_kit():
     ("pm_imax", (35.0, 55.0), (34.9, 55.1)),       # 10 deg either way
     ("iq", (30.0, 120.0), (29.9, 120.1)),          # factor of 2 either way
     ("dropout", (100.0, 400.0), (99.9, 400.1)),
+    ("gm_imax", (4.0, 16.0), (3.9, 16.1)),         # own rows: the same rule, 6 dB
+    ("damping", (0.25, 1.0), (0.249, 1.001)),      # dimensionless: a factor of 2
 ])
 def test_revision_bounds_each_side(row, inside, past):
     for value in inside:

@@ -133,7 +133,7 @@ def test_example_line():
     (lambda p: p["ea"]["tail"].update(mm=4), "ea.tail.mm: not a key the cells read (misspelled 'm'?)"),
     (lambda p: p["pass_unit"].update(nf=2), "pass_unit.nf: not a key the cells read"),
     (lambda p: p.update(n_pas=p.pop("n_pass")), "n_pass: missing key (misspelled 'n_pas'?)"),
-    (lambda p: p["bias"].update(ndoide=p["bias"].pop("ndiode")), "bias.ndiode: missing key (misspelled 'ndoide'?)"),
+    (lambda p: p["bias"].update(nerf=p["bias"].pop("nref")), "bias.nref: missing key (misspelled 'nerf'?)"),
 ])
 def test_misspelled_key(tmp_path, monkeypatch, change, expect):
     path = design_with(tmp_path, monkeypatch, change)
@@ -177,6 +177,11 @@ def test_design_size_not_in_spec(tmp_path, monkeypatch):
     (lambda s: s["rows"][1].update(binding="yes"), "rows[dropout].binding: 'yes' is not true or false"),
     (lambda s: s["rows"][1].pop("figures"), "rows[dropout].figures: missing key"),
     (lambda s: s["sizes"]["pibank-5mA"].update(imax=0), "sizes.pibank-5mA.imax: 0 is not positive"),
+    (lambda s: next(r for r in s["rows"] if r["name"] == "damping").update(source="ours"),
+     "rows[damping].source: 'ours' is not one of brief, own"),
+    (lambda s: next(r for r in s["rows"] if r["name"] == "gm_imax").update(what="gain margin at Imax"),
+     "rows[gm_imax].what: a row of our own (source: own) says 'not from the brief'"),
+    (lambda s: s["rows"][2].update(source="own"), "rows[iq].what: a row of our own"),
     (lambda s: s["sizes"]["pibank-5mA"].update(default=True), "sizes: exactly one size must be the default"),
 ])
 def test_bad_spec_is_refused(tmp_path, monkeypatch, change, expect):

@@ -23,8 +23,9 @@ benches (`.spice`), the extracted netlist (`.pex.spice`), the DRC and LVS report
 
 The dll-2mA regulator (`gapass/ldo.py`, from the leaf cells in `gapass/cells/`, one file each):
 20 sg13_lv_pmos pass units; a current-mirror OTA error amplifier with current splitting and a
-cascoded pull-down (full-swing drive of the pass gate); a beta-multiplier bias with start-up; an
-rhigh divider of identical straight segments; cap_cmim output cap, Rz-Cc Miller compensation, a
+cascoded pull-down (full-swing drive of the pass gate); a threshold-referenced bias (I ~ Vgs/Rs,
+flat over temperature, where a beta multiplier rose 1.7-2.5x at 125 C) with start-up and its own
+compensation cap; an rhigh divider of identical straight segments; cap_cmim output cap, Rz-Cc Miller compensation, a
 feed-forward cap across the top of the divider and a PSRR feed-forward cap on the EA mirror node.
 
 Flow (`Makefile`): schematic netlist (ngspice and CDL) -> layout (`gapass/layout.py`, KLayout
@@ -64,21 +65,46 @@ Every package named in the brief is served; none is replaced.
   at a corner), worst value, failing count. A miss not listed, or worse than listed, fails; so does a
   listed row that now passes.
 - Stretch rows (step undershoot) are measured and printed and never gate.
+- Rows of our own (`source: own` in `spec.yaml`; their limits are ours, not the brief's, and the
+  tables mark them "(own)"): gain margin >= 10 dB at no load and at Imax (`gm_noload`, `gm_imax`,
+  at the same EA-to-pass break as the phase margin), and no closed-loop pole pair damped below
+  0.5 at no load, Imax/2 and Imax (`damping`: the poles of a rational fit of the output
+  impedance, `.ac` with an AC current into VOUT in the shared DC/AC circuit, so at every corner and
+  in every Monte Carlo run; a fit of the ring-down after a small load step is its second
+  measurement, at the CI corners and where Zout is least damped; `gapass/damping.py` says why fits
+  and not the half-power width of the peaks). They are binding and gate like the brief's rows.
 - Speed: the DC/AC benches share one circuit (`gapass/benches/dcac.sp.j2`), so one ngspice process
   runs all of them at every corner that shares its model libraries, moving temperature (`option
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
-- Time (dll-2mA, December 2026, measured on 8 cores; on 2 cores the core-seconds / 2):
-  `make corners` 5.1 min on 8 cores (2010 core-seconds with the rebuild of layout, DRC, LVS and
-  extraction: about 17 min on 2 cores); `make mc` 9.3 min on 8 cores (4270 core-seconds: about
-  36 min on 2 cores); `make perf` 1 min on 8 cores. On 2 cores (taskset) a clean clone's `make`
-  (short form, venv included) takes about 4 min and the whole of `.ci/run` 13 min (792 s, 163 tests).
+- Time (dll-2mA after the redesign of issue 6, December 2026, measured on 8 cores; on 2 cores the
+  core-seconds / 2): `make corners` 6.5 min on 8 cores (2400 core-seconds with the rebuild of
+  layout, DRC, LVS and extraction: about 20 min on 2 cores); `make mc` 15.5 min on 8 cores (5600
+  core-seconds, 9 corners a view: about 47 min on 2 cores); `make hand` 10 s; `make perf` 1 min on
+  8 cores. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line of its
+  output ("ci: wall time").
 - `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and
   34 / 93 core-seconds on the schematic (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162
   core-seconds extracted (1.7x, 2.0x); every figure the same both ways to 5e-8. Not the 5x aimed
   at: each analysis solves its operating point from zero (about 0.1 s of gmin stepping, 17 of them
   a corner), which both ways pay; batching saves the process start and parse (0.2 s a deck) and
   runs the VIN sweeps once per temperature.
+
+## Hand analysis
+
+    make hand      # first-order formulas against simulation: build/<size>/hand.txt and hand.json
+
+`gapass/hand.py` (its docstring holds every equation and the paper's device names mapped to ours)
+computes each figure from formulas over the devices' own ngspice `.op` (gm, gds, Vth, 2 Id/gm,
+Cgg and overlaps, read per device in the block at the typical corner) and element values measured
+alone, and prints it beside an independent simulation: EA gain with and without current splitting
+(`.ac` at the EA-to-pass break) and the paper's A_EA0 = 2/(Vov2 lambda9), loop gain, dominant pole,
+UGF, phase margin and damping (Middlebrook's T and the Zout bench), dropout at ss and fs 125 C (the
+dropout bench), IQ by branch at 27 and 125 C, VOUT sigma (40-run Monte Carlo) and PSRR at 100 kHz.
+Each ratio (hand / simulated) has a band of at most a factor 2 with its reason; `make hand` fails
+when one leaves it, and `tests/test_hand.py` plants a factor of 2 (and 1/2) in each formula
+(`--plant KEY=FACTOR`) and requires the check to catch it. About 10 s on 3 cores; `--inputs hand.json`
+re-evaluates the formulas without ngspice.
 
 ## Nothing silent
 

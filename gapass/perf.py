@@ -48,10 +48,12 @@ N_CORNERS = 20
 VIEWS = ("schematic", "extracted")
 WAYS = ("batched", "per-deck")
 REL_TOL = 1e-5
-# The damping figures come from a rational fit of Zout (gapass.damping): a fit turns the ways'
-# last-digit differences into ~4e-5 of zeta (measured at typical), and reads the same zeta to
-# 1e-3 over its grid and order; 1e-3 is that fit's own resolution, far below the 0.5 limit's scale.
-REL_TOL_FIT = 1e-3
+# The damping figures come from a rational fit of Zout (gapass.damping), whose model order is the
+# fewest poles that reach the fit's tolerance: the ways' last-digit differences can move that
+# choice by one order, and zeta by up to 0.7 % (measured at typical, Imax/2: 0.728 / 0.733).
+# 2 % holds that and stays far below the 0.5 limit's scale (a bench problem moves zeta by tens
+# of percent).
+REL_TOL_FIT = 2e-2
 FIT_FIGURES = ("damping_",)
 
 

@@ -167,6 +167,13 @@ def test_crosscheck_catches_max_for_min_and_other_misreadings(bench_run):
             psrr_planted.append(corner)
             assert caught(figures, "psrr_100k", corner, best)
             assert caught(figures, "psrr_100k_oct", corner, best)
+        # where every band is flat (the redesign of issue 6: PSRR set by the DC line sensitivity up to
+        # the band edge at every CI corner), the reading a max-for-min bench would give on a band
+        # spreading 1.5 dB is planted instead: the cross-check must still catch it
+        elif corner == "typical" and not psrr_planted:
+            psrr_planted.append(corner)
+            assert caught(figures, "psrr_100k", corner, v("psrr_100k") + 1.5)
+            assert caught(figures, "psrr_100k_oct", corner, v("psrr_100k") + 1.5)
         # phase margin read as the phase itself, or with the wrong sense (180 - PM)
         for load in ("noload", "imax"):
             pm = v(f"pm_{load}")

@@ -78,9 +78,9 @@ Every package named in the brief is served; none is replaced.
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
 - Time (dll-2mA after the redesign of issue 6, December 2026, measured on 8 cores; on 2 cores the
-  core-seconds / 2): `make corners` 6.5 min on 8 cores (2400 core-seconds with the rebuild of
-  layout, DRC, LVS and extraction: about 20 min on 2 cores); `make mc` 15.5 min on 8 cores (5600
-  core-seconds, 9 corners a view: about 47 min on 2 cores); `make hand` 10 s; `make perf` 1 min on
+  core-seconds / 2): `make corners` 5.5 min on 8 cores (2250 core-seconds with the rebuild of
+  layout, DRC, LVS and extraction: about 19 min on 2 cores); `make mc` 10.9 min on 8 cores (4400
+  core-seconds, 9 corners a view: about 37 min on 2 cores); `make hand` 10 s; `make perf` 1 min on
   8 cores. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line of its
   output ("ci: wall time").
 - `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and

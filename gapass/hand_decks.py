@@ -45,6 +45,7 @@ from .loopgain import read_loop
 from .measure import _complex_cols, _printed, _real_cols
 from .netlist import MODEL, subckt
 from .runner import _ngspice, first_error, fresh_folder, plan_jobs, run_jobs
+from .measure import dropout_crossing
 from .spicetext import BenchError, dut_nodes, read_subckt, split_gate
 
 # Operating-point fields read for every MOS (PSP103 names; cgg is intrinsic only: the overlaps
@@ -380,20 +381,15 @@ def mc_vout_sigma(netlist, name, typ, imax, workdir, jobs, spec, runs):
 # --------------------------------------------------------------------------------------------
 
 def gate_at_dropout(sweep, vin_nom, fall_pct):
-    """VIN, VOUT and the gate voltage where VOUT has fallen fall_pct % below VOUT(vin_nom) (the
-    spec's dropout point; linear between sweep points), from a falling VIN sweep at Imax."""
+    """VIN, VOUT and the gate voltage at the spec's dropout point (measure.dropout_crossing, the
+    bench's own reading), from a falling VIN sweep at Imax."""
     vin, vout, vg = (np.asarray(sweep[k]) for k in ("vin", "vout", "vgate"))
-    order = np.argsort(vin)
-    vin, vout, vg = vin[order], vout[order], vg[order]
-    ref = float(np.interp(vin_nom, vin, vout))
-    thr = ref * (1 - fall_pct / 100.0)
-    above = np.nonzero((vin <= vin_nom) & (vout >= thr))[0]
-    k = int(above[0])                     # lowest VIN still at or above the threshold
-    if k == 0:
+    cross = dropout_crossing(vin, vout, vin_nom, fall_pct)
+    if cross is None:
         raise BenchError("the VIN sweep does not reach the dropout point")
-    x = (thr - vout[k - 1]) / (vout[k] - vout[k - 1])
-    return {"vin": float(vin[k - 1] + x * (vin[k] - vin[k - 1])), "vout": thr, "vout_nom": ref,
-            "vgate": float(vg[k - 1] + x * (vg[k] - vg[k - 1]))}
+    vx, thr, ref = cross
+    order = np.argsort(vin)
+    return {"vin": vx, "vout": thr, "vout_nom": ref, "vgate": float(np.interp(vx, vin[order], vg[order]))}
 
 
 def dropout_limit(spec):

@@ -42,9 +42,10 @@ def _named(path):
     return {n: d[:, k] for k, n in enumerate(names) if k > 0}
 
 
-def dropout_from_sweep(vin, vout, vin_nom, fall_pct):
-    """VIN - VOUT at the highest VIN (at or below vin_nom) where VOUT has fallen fall_pct % below
-    VOUT(vin_nom); linear interpolation between sweep points. NaN if it never falls that far."""
+def dropout_crossing(vin, vout, vin_nom, fall_pct):
+    """(VIN, VOUT, VOUT(vin_nom)) at the highest VIN (at or below vin_nom) where VOUT has fallen
+    fall_pct % below VOUT(vin_nom); linear interpolation between sweep points. None if it never
+    falls that far. The one reading of the spec's dropout point (the bench, the hand analysis)."""
     order = np.argsort(vin)[::-1]                       # descending VIN
     vin, vout = np.asarray(vin)[order], np.asarray(vout)[order]
     if not vin.min() <= vin_nom <= vin.max():
@@ -53,15 +54,20 @@ def dropout_from_sweep(vin, vout, vin_nom, fall_pct):
     thr = ref * (1.0 - fall_pct / 100.0)
     below = np.nonzero((vin <= vin_nom) & (vout < thr))[0]
     if len(below) == 0:
-        return math.nan
+        return None
     k = below[0]
     if vin[k - 1] > vin_nom:                            # fell right below nominal: no bracket above
         v_hi, o_hi = vin_nom, ref
     else:
         v_hi, o_hi = vin[k - 1], vout[k - 1]
     x = (o_hi - thr) / (o_hi - vout[k])
-    vx = v_hi + x * (vin[k] - v_hi)
-    return float(vx - thr)
+    return float(v_hi + x * (vin[k] - v_hi)), thr, ref
+
+
+def dropout_from_sweep(vin, vout, vin_nom, fall_pct):
+    """VIN - VOUT at the dropout point (dropout_crossing); NaN if VOUT never falls that far."""
+    cross = dropout_crossing(vin, vout, vin_nom, fall_pct)
+    return math.nan if cross is None else float(cross[0] - cross[1])
 
 
 def sine_amplitude(t, y, freq, t0):

@@ -53,3 +53,16 @@ def test_batched_and_per_deck_agree(tmp_path):
     assert {n for n in worst} == {x["name"] for x in figs["batched"]}
     bad = {n: w for n, w in worst.items() if not w[0] <= perf.tol_of(n)}
     assert not bad, bad
+
+
+def test_batched_per_deck_tolerance_just_past_its_limit():
+    """The agreement gate of the two ways, each side of its limit: a fitted damping figure within
+    REL_TOL_FIT passes and just past it fails; any other figure the same at REL_TOL."""
+    def worst(name, unit, a, b):
+        fig = lambda v: [dict(name=name, unit=unit, value=v, corner="typical", view="schematic")]
+        return perf.compare(fig(a), fig(b))[name][0]
+    for name, unit, v, tol in (("damping_mid", "1", 0.73, perf.REL_TOL_FIT), ("iq", "uA", 30.0, perf.REL_TOL)):
+        assert perf.tol_of(name) == tol
+        # the difference is relative to the larger value: b = v / (1 - k tol) is k tol away
+        assert worst(name, unit, v, v / (1 - 0.99 * tol)) <= perf.tol_of(name)
+        assert worst(name, unit, v, v / (1 - 1.01 * tol)) > perf.tol_of(name)

@@ -81,7 +81,9 @@ PSRR_OCT_PPO = 10          # second PSRR: points per octave, the grid ending on 
 PSRR_OCT_MAG = 0.5         # and the ripple source's AC magnitude / phase (not a unit source)
 PSRR_OCT_PHASE = 180
 STEPG_T_ON = 0.1e-6        # second load step (VCCS): rising edge here,
-STEPG_HOLD = 0.8e-6        # Imax held this long after the ramp, then the falling edge
+STEPG_HOLD = 1.6e-6        # Imax held this long after the ramp, then the falling edge (0.8 us
+                           # left VOUT 0.32 mV short of settled at ff, res_wcs, 125 C, 1.08 V
+                           # extracted after its 232 mV, slew-limited dip: issue 6, second pass)
 STEPG_AFTER = 0.15e-6      # and this long after the falling ramp (its overshoot peaks near the ramp end)
 STEPG_TMAX = 0.8e-9        # its own max time step (primary: STEP_TMAX)
 STEPG_WINDOW = 0.1e-6      # VOUT at Imax (vout_imax_tran): mean over this window before the falling edge
@@ -194,7 +196,7 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
     def line_parse(d):
         s = _real_cols(d / "line.txt")
         lo, hi = _real_cols(d / "line_lo.txt"), _real_cols(d / "line_hi.txt")
-        if not (math.isclose(s[0, 0], sup["vin_min"]) and math.isclose(s[-1, 0], sup["vin_max"], rel_tol=1e-6)):
+        if not (math.isclose(s[0, 0], sup["vin_max"]) and math.isclose(s[-1, 0], sup["vin_min"], rel_tol=1e-6)):
             raise BenchError(f"line sweep ran {s[0, 0]:g} .. {s[-1, 0]:g} V, not the supply range")
         return {"line_regulation": abs(float(s[-1, 1] - s[0, 1])),
                 "line_regulation_op": abs(float(hi[0, 1] - lo[0, 1]))}

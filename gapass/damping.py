@@ -24,9 +24,15 @@ failed where two pairs meet. The second extremum of a sum of modes is not the fi
 of any of them (the decrement read 0.6-0.75 at typical, no load), and one damped sinusoid plus a
 slow exponential bends to the mix.
 
-Significant: a pair counts when its swing in the step response is at least MODE_MIN of the
-largest mode's, real ones included (fit artefacts and pole-zero doublets have next to none). Both read the poles of
-the state the step ends in. A zeta of 1 or more is a real pole pair, which does not ring: both
+Significant: a pair counts when its swing in the step response is at least MODE_MIN of a scale:
+for the Zout fit the largest |Zout| on the band (a property of the data), for the ring-down the
+largest mode's swing, real ones included (fit artefacts and pole-zero doublets have next to
+none). Why not the largest mode's swing for the Zout fit too: a near-critically damped pair (zeta
+0.97-1.0, ~85 MHz on the extracted dll-2mA at ff, 125 C, no load) is fitted as poles with large,
+cancelling residues whose swing moved from 1x to 23x max |Zout| from one Monte Carlo run to the
+next, and in one run of 300 it pushed the 6.5 MHz regulation pair (zeta 0.544, swing 0.84 of
+max |Zout|) below the threshold: that run read 1.0 between neighbours at 0.51-0.58. Against
+max |Zout| that pair read 0.74-0.94 in every run. Both read the poles of the state the step ends in. A zeta of 1 or more is a real pole pair, which does not ring: both
 readings give ZETA_NONE (1.0) for it, and when no pair oscillates.
 
 Figures (spec.yaml unit "1"): damping_noload, damping_mid, damping_imax (primary) and
@@ -78,18 +84,19 @@ def zout_context(imax):
                 fmax=f"{LOOP_FMAX:g}")
 
 
-def significant_pairs(modes, fmin=0.0, fmax=math.inf):
+def significant_pairs(modes, fmin=0.0, fmax=math.inf, scale=None):
     """The oscillating modes s of [(s, swing)] (every mode, one of each pair) with Im s / 2 pi in
-    [fmin, fmax) and a swing of at least MODE_MIN of the largest mode's, real modes included: a
-    response that does not ring (R || C) leaves its fit's stray pairs far below its real pole."""
-    big = max((a for _, a in modes), default=0.0)
+    [fmin, fmax) and a swing of at least MODE_MIN of `scale` (default: the largest mode's swing,
+    real modes included): a response that does not ring (R || C) leaves its fit's stray pairs far
+    below its real pole."""
+    big = max((a for _, a in modes), default=0.0) if scale is None else scale
     return [s for s, a in modes if s.imag > 0 and fmin <= s.imag / (2 * math.pi) < fmax and a >= MODE_MIN * big]
 
 
-def least_zeta(modes, fmin=0.0, fmax=math.inf):
+def least_zeta(modes, fmin=0.0, fmax=math.inf, scale=None):
     """The least zeta = -Re s / |s| of the significant pairs (significant_pairs); at most ZETA_NONE,
     which it is when none oscillates. A growing pair reads negative."""
-    return min([ZETA_NONE] + [-s.real / abs(s) for s in significant_pairs(modes, fmin, fmax)])
+    return min([ZETA_NONE] + [-s.real / abs(s) for s in significant_pairs(modes, fmin, fmax, scale)])
 
 
 # --------------------------------------------------------------------------------------------
@@ -171,14 +178,15 @@ def zout_modes(f, z, tol=VF_TOL, max_order=VF_MAX_ORDER):
 
 
 def zout_damping(f, z):
-    """The least zeta of the significant oscillating pole pairs of Zout(f) (ZETA_NONE if none)."""
-    return least_zeta(zout_modes(f, z), fmax=float(f[-1]))
+    """The least zeta of the significant oscillating pole pairs of Zout(f) (ZETA_NONE if none),
+    significant against the largest |Zout| on the band (module doc)."""
+    return least_zeta(zout_modes(f, z), fmax=float(f[-1]), scale=float(np.abs(z).max()))
 
 
 def peak_dampings(f, z):
     """[(fn, zeta)] of the significant pole pairs of Zout(f), its resonances, by natural frequency:
     the pairs zout_damping takes the least of."""
-    pairs = sorted(significant_pairs(zout_modes(f, z), fmax=float(f[-1])), key=abs)
+    pairs = sorted(significant_pairs(zout_modes(f, z), fmax=float(f[-1]), scale=float(np.abs(z).max())), key=abs)
     return [(abs(s) / (2 * math.pi), -s.real / abs(s)) for s in pairs]
 
 

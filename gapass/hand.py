@@ -31,7 +31,9 @@ Names, paper (reference 000, Patil and Kulkarni) against ours (gapass/cells/ea.p
                                                BP): take s of Id2
     M_EA7            EA6                       pull-up, mirrors y to the gate: r_O7 -> ro6
     M_EA9            EA8 (cascode EA8C)        pull-down: r_O9 -> Rdown = ro8 + ro8C + (gm+gmb)8C ro8C ro8
-    (x path)         EA5 -> EA7C/EA7 -> EA8    x mirrored into the pull-down (wide-swing cascode, EAR)
+    (x path)         EA5 -> EA7C/EA7 -> EA8    x mirrored into the pull-down (wide-swing cascode, EAR),
+                                               EA5 through its PMOS cascode EA5C (gate ea_cb: EAB1,
+                                               EAB2, EABN; cells/ea.py), M = (W/L)8/(W/L)7 = 0.98
     A                B = gm6/gm4 (= W6/W4)     current ratio first to second stage, on (1-s) Id2
     M_P              P1..PN                    pass units: gm_p = sum gm, ro_p = 1/sum gds
     R1, R2           DT*, DB*                  rhigh divider, beta = Rb/(Rt + Rb)
@@ -133,11 +135,15 @@ no conductance):
               bulk, a cap_cmim at its other pin; C_y1 where that node follows VIN (VIN, pbias, x, y,
               the pass gate: the PMOS gates and junctions), C_y0 where it is held (CY to VSS, EA2's
               drain): only C_y0 carries displacement current as VIN moves the node)
-     i5       = (gm5 u_x + gds5)/(1 + gds5 (R_EAR + 1/gm7))
-              (EA5: its Vsg moves by u_x and its Vsd by all of VIN, its drain ea_z sitting on the
-              mirror's input R_EAR + 1/gm7; at dll-2mA gds5 is 78 of i5's 600 nA/V, and leaving it
-              out read |H_ff| 6.9 dB low: the EA's net current into the gate sets how far the gate
-              overshoots VIN, and H_ff is the small difference that overshoot leaves)
+     i5       = gm5 u_x + gds5 (1 - a_m)
+     a_m      = (gm5 u_x + gds5 + gm_5C a_cb + gmb_5C)/(gm_5C + gmb_5C + gds_5C + gds5)
+     a_cb     = (1 - gm_BN a_n r_st)/(1 + gds_BN r_st),  r_st = 1/(gm+gds)_B1 + 1/(gm+gmb+gds)_B2
+              (EA5: its Vsg moves by u_x; its drain ea_m is held by the cascode EA5C (body VIN),
+              whose gate ea_cb hangs the diode stack EAB1/EAB2 below VIN, fed by EABN from nbias;
+              so EA5's Vsd moves by 1 - a_m, not by all of VIN as when its drain sat on the mirror's
+              input: there gds5 was 78 of i5's 600 nA/V and leaving it out read |H_ff| 6.9 dB low,
+              since the EA's net current into the gate sets how far the gate overshoots VIN and
+              H_ff is the small difference that overshoot leaves)
    a_n, a_p (nbias, pbias over VIN: the bias cell's own supply rejection) are inputs, measured in
    the block by .ac at that frequency with the loop closed, as the PSRR bench runs it
    (gapass.hand_decks: with the pass gate held at AC ground VOUT ripples 11x VIN and the start-up
@@ -308,11 +314,13 @@ def q_iq(x):
     s = i_split / (i_tail / 2)
     diode = max(i_tail / 2 - i_split, 0.0)
     i_out = x.h("iq_ea_out", diode * (wl(d["EA5"]) / wl(d["EA3"]) + wl(d["EA6"]) / wl(d["EA4"])))
+    # the cascode bias of EA5C: the diode stack EAB1/EAB2 carries EABN's copy of the bias current
+    i_casc = x.h("iq_casc", mirror(x, ib, ref, "EABN"))
     i_div = x.h("iq_div", inp["vref"] / x.r(x.bot))
     i_bias = x.h("iq_bias", ib + i_ref)
-    iq = x.h("iq", i_bias + i_tail + i_out + i_div)
+    iq = x.h("iq", i_bias + i_tail + i_out + i_casc + i_div)
     r_tc = x.r(x.bot) / x.r(x.bot, "hot")
-    iq_hot = x.h("iq_hot", (i_bias + i_tail + i_out) * tc + i_div * r_tc)
+    iq_hot = x.h("iq_hot", (i_bias + i_tail + i_out + i_casc) * tc + i_div * r_tc)
     ids = lambda st, n: st["dev"][n]["ids"]
     x.row("ib", f"bias current Ib = {how}", "uA", ib, op0["i_r"]["BR"])
     x.row("ib_tc", f"Ib({x.t_hot} C)/Ib({x.t_typ} C)", "", tc, hot["i_r"]["BR"] / op0["i_r"]["BR"])
@@ -320,6 +328,8 @@ def q_iq(x):
     x.row("iq_tail", f"IQ: EA tail (EAT/{ref} mirror, lambda over the Vds difference)", "uA", i_tail, ids(op0, "EAT"))
     x.row("iq_ea_out", f"IQ: EA output branches, (1-s) I_tail/2 each, s = {s:.3f}", "uA", i_out,
           ids(op0, "EA5") + ids(op0, "EA6"))
+    x.row("iq_casc", f"IQ: EA5C's gate bias (EABN/{ref} mirror, lambda over the Vds difference)", "uA", i_casc,
+          ids(op0, "EABN"))
     x.row("iq_div", "IQ: divider VREF/Rb", "uA", i_div, op0["i_r"][x.top[0]])
     x.row("iq", "IQ total (the pass adds nothing at no load: it feeds the divider)", "uA", iq,
           inp["bench"]["typical"]["iq"])

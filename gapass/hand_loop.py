@@ -82,6 +82,13 @@ class Loop:
         self.gds1, self.gds2, self.gds6 = o("EA1", "gds"), o("EA2", "gds"), o("EA6", "gds")
         self.gm_s1, self.gm_s2, self.gm_t = o("EAS1", "gm"), o("EAS2", "gm"), o("EAT", "gm")
         self.gds5, self.gds_t = o("EA5", "gds"), o("EAT", "gds")
+        # EA5's cascode EA5C (body VIN) and the diode stack EAB1/EAB2 (the second's body at VIN)
+        # with its sink EABN from nbias, which set EA5C's gate ea_cb
+        self.g_c = o("EA5C", "gm") + o("EA5C", "gmb") + o("EA5C", "gds")
+        self.gm_c, self.gmb_c = o("EA5C", "gm"), o("EA5C", "gmb")
+        self.r_stack = 1 / (o("EAB1", "gm") + o("EAB1", "gds")) + 1 / (o("EAB2", "gm") + o("EAB2", "gmb")
+                                                                     + o("EAB2", "gds"))
+        self.gm_k, self.gds_k = o("EABN", "gm"), o("EABN", "gds")
         # the tail node: the pair's gm + gmb and every gds on it (the pair's drains, EAT's)
         self.g_tail = sum(o(n, "gm") + o(n, "gmb") + o(n, "gds") for n in ("EA1", "EA2")) + self.gds_t
         n_net, p_net = net("EAT", 1), net("EAS1", 1)
@@ -134,9 +141,14 @@ class Loop:
         # and all of the node's capacitance
         u_y = (i_cm - self.gm_s2 * (1 - a_p) + s * self.c_y0) / (self.gy - self.gds2 + s * (self.c_y0 + self.c_y1))
         u_x = (i_cm - self.gm_s1 * (1 - a_p) + s * self.c_x0) / (self.gx - self.gds1 + s * (self.c_x0 + self.c_x1))
-        # EA5 (x path): its Vsg moves by u_x and its Vsd by all of VIN, since its drain ea_z sits
-        # on the mirror's input, R_EAR + 1/gm7 to ground
-        i5 = (self.gm5 * u_x + self.gds5) / (1 + self.gds5 * (self.r_ear + 1 / self.gm7))
+        # EA5 (x path): its Vsg moves by u_x; its drain ea_m is held by the cascode EA5C, whose gate
+        # ea_cb hangs the diode stack below VIN (a_cb: the sink's current ripple, EABN's gm times
+        # nbias's ripple and its gds times ea_cb's own, across the stack's 1/gm), so EA5's Vsd moves
+        # by 1 - a_m only; EA5C's drain ea_z is held (the mirror's input, R_EAR + 1/gm7 to ground,
+        # against the cascode's output resistance)
+        a_cb = (1 - self.gm_k * a_n * self.r_stack) / (1 + self.gds_k * self.r_stack)
+        a_m = (self.gm5 * u_x + self.gds5 + self.gm_c * a_cb + self.gmb_c) / (self.g_c + self.gds5)
+        i5 = self.gm5 * u_x + self.gds5 * (1 - a_m)
         j_g = self.gds6 + self.gm6 * u_y - self.mirror * i5 * self.mirror_h(s) + s * self.c_gvin
         j_o = self.gm_p + self.gds_p + s * self.c_jd
         return a_t, u_x, u_y, i5, j_g, j_o
@@ -288,5 +300,5 @@ def q_psrr(x, loops):
           + (f" (.ac {vg_sim.real:.4f}{vg_sim.imag:+.4f}j)" if vg_sim else ""))
     x.row("psrr_an", "  input: nbias ripple |a_n| (.ac, loop closed)", "", abs(a_n), None,
           note=f"a_n {a_n.real:.4f}{a_n.imag:+.4f}j, pbias a_p {a_p.real:.4f}{a_p.imag:+.4f}j")
-    x.row("psrr_i5", "  EA5's current ripple |i5/v_in|, gm5 u_x + gds5 (EA5's Vsd follows VIN)", "uA",
-          abs(i5), None, note=f"gds5 {lp.gds5 * 1e9:.0f} nS of it; tail node a_t {a_t.real:.4f}")
+    x.row("psrr_i5", "  EA5's current ripple |i5/v_in|, gm5 u_x + gds5 (1 - a_m) (EA5C holds its drain)", "uA",
+          abs(i5), None, note=f"gds5 {lp.gds5 * 1e9:.0f} nS (all of it without EA5C); tail node a_t {a_t.real:.4f}")

@@ -45,13 +45,14 @@ BANDS = {
     "iq_bias": ((0.7, 1.4), "Ib and its PMOS mirror"),
     "iq_tail": ((0.7, 1.4), "drawn mirror ratio with lambda over the Vds difference"),
     "iq_ea_out": ((0.65, 1.3), "(1-s) of the half tail: a difference, its error grows by 1/(1-s)"),
+    "iq_casc": ((0.7, 1.4), "drawn mirror ratio with lambda over the Vds difference (EABN's L 2 against BN1's 1)"),
     "iq_div": ((0.9, 1.1), "VREF/Rb with the segments measured alone"),
     "iq": ((0.75, 1.35), "sum of the branches"),
     "iq_hot": ((0.75, 1.35), "each branch with its own temperature ratio"),
     "vsg_ff": ((0.8, 1.25), "subthreshold slope from the unit's Id/gm at the EA's highest gate"),
     "vout_sigma": ((0.7, 1.4), "Pelgrom over the matched pairs; a 40-run sigma is itself +-11 % (1 sigma)"),
     # 0.92 at dll-2mA; H_ff alone 1.06 of its direct .ac (fb input held)
-    "psrr": ((0.7, 1.4), "|vout/vin| compared linearly: nodal model with CY, EA5's Vsd and the bias lines"),
+    "psrr": ((0.7, 1.4), "|vout/vin| compared linearly: nodal model with CY, EA5 under its cascode and the bias lines"),
 }
 
 

@@ -230,3 +230,19 @@ def test_zout_bench_drives_only_its_own_ac_source_and_puts_it_back(tmp_path):
         if name != "zout" and dk.variant == "dcac":
             dk.ctx.setdefault("branch_chunks", ["i(vbr1)"])
             assert "izout" not in bench.dcac_control(dk, "").lower(), name
+
+
+def test_a_near_critical_pair_with_cancelling_residues_does_not_hide_a_ringing_one():
+    """tests/cases/zout_ext_ff125_noload_mc58.txt: Zout of the extracted dll-2mA at ff, res_wcs,
+    cap_bcs, 125 C, 1.32 V, no load, Monte Carlo run 58 (seed 1058), written by the zout bench. Its
+    fit holds the 6.5 MHz regulation pair (zeta 0.544) beside an ~86 MHz pair at zeta ~1 whose
+    cancelling residues swing 23x max |Zout|: measured against the largest mode's swing the 6.5 MHz
+    pair fell under MODE_MIN and the run read 1.0 (its neighbours 0.51-0.58); against max |Zout| it
+    counts."""
+    from gapass.measure import _complex_cols
+    f, (z,) = _complex_cols(CASES / "zout_ext_ff125_noload_mc58.txt", 1)
+    modes = damping.zout_modes(f, z)
+    assert damping.least_zeta(modes, fmax=float(f[-1])) > 0.99    # the old scale: only the ~86 MHz pair counted
+    assert abs(damping.zout_damping(f, z) - 0.544) < 0.01
+    fn = [fn for fn, zeta in damping.peak_dampings(f, z) if abs(zeta - 0.544) < 0.01]
+    assert fn and 5e6 < fn[0] < 8e6

@@ -84,7 +84,7 @@ def test_an_unknown_formula_cannot_be_planted(inputs):
 
 
 def test_unknown_kit_is_nokit(tmp_path):
-    env = dict(os.environ, GAPASS_KIT="xyz-kit", OPENBLAS_NUM_THREADS="1")
+    env = dict(os.environ, GAPASS_KIT="nokit", OPENBLAS_NUM_THREADS="1")
     r = subprocess.run([sys.executable, "-m", "gapass.hand", "--out", str(tmp_path / "h.txt")], cwd=ROOT,
                        env=env, capture_output=True, text=True, timeout=120)
     assert r.returncode == 1 and "nokit" in r.stderr

@@ -22,8 +22,9 @@ benches (`.spice`), the extracted netlist (`.pex.spice`), the DRC and LVS report
 ## What is built
 
 The dll-2mA regulator (`gapass/ldo.py`, from the leaf cells in `gapass/cells/`, one file each):
-20 sg13_lv_pmos pass units; a current-mirror OTA error amplifier with current splitting and a
-cascoded pull-down (full-swing drive of the pass gate); a threshold-referenced bias (I ~ Vgs/Rs,
+20 sg13_lv_pmos pass units; a current-mirror OTA error amplifier with current splitting, a
+cascoded pull-down and a PMOS cascode on the x side's mirror output, biased by two diodes below
+VIN, so that no EA current moves with VIN (full-swing drive of the pass gate); a threshold-referenced bias (I ~ Vgs/Rs,
 flat over temperature, where a beta multiplier rose 1.7-2.5x at 125 C) with start-up and its own
 compensation cap; an rhigh divider of identical straight segments; cap_cmim output cap, Rz-Cc Miller compensation, a
 feed-forward cap across the top of the divider and a PSRR feed-forward cap on the EA mirror node.
@@ -71,17 +72,18 @@ Every package named in the brief is served; none is replaced.
   0.5 at no load, Imax/2 and Imax (`damping`: the poles of a rational fit of the output
   impedance, `.ac` with an AC current into VOUT in the shared DC/AC circuit, so at every corner and
   in every Monte Carlo run; a fit of the ring-down after a small load step is its second
-  measurement, at the CI corners and where Zout is least damped; `gapass/damping.py` says why fits
-  and not the half-power width of the peaks). They are binding and gate like the brief's rows.
+  measurement, at the CI corners and where Zout is least damped; a pair counts when its swing
+  is at least a tenth of the largest |Zout|; `gapass/damping.py` says why fits and not the
+  half-power width of the peaks, and why that scale). They are binding and gate like the brief's rows.
 - Speed: the DC/AC benches share one circuit (`gapass/benches/dcac.sp.j2`), so one ngspice process
   runs all of them at every corner that shares its model libraries, moving temperature (`option
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
-- Time (dll-2mA after the redesign of issue 6, December 2026, measured on 8 cores; on 2 cores the
-  core-seconds / 2): `make corners` 5.5 min on 8 cores (2250 core-seconds with the rebuild of
-  layout, DRC, LVS and extraction: about 19 min on 2 cores); `make mc` 10.9 min on 8 cores (4400
-  core-seconds, 9 corners a view: about 37 min on 2 cores); `make hand` 10 s; `make perf` 1 min on
-  8 cores. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line of its
+- Time (dll-2mA after issue 6's second pass, December 2026, measured on 8 cores; on 2 cores the
+  core-seconds / 2): `make corners` 9 min on 8 cores (3600 core-seconds with the rebuild of
+  layout, DRC, LVS and extraction: about 30 min on 2 cores); `make mc` 18.5 min on 8 cores (7800
+  core-seconds, 7 to 8 corners a view: about 65 min on 2 cores); `make hand` 10 s; `make perf` 1
+  min on 8 cores. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line of its
   output ("ci: wall time").
 - `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and
   34 / 93 core-seconds on the schematic (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162

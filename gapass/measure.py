@@ -135,7 +135,7 @@ CROSSCHECKS = [
     ("step_undershoot_g", "step_undershoot", 0.03, "rel"),
     ("gm_noload_tian", "gm_noload", 0.5, "dB"),
     ("gm_imax_tian", "gm_imax", 0.5, "dB"),
-    ("line_regulation_op", "line_regulation", 0.05, "mV"),
+    ("line_regulation_op", "line_regulation", 0.001, "mV"),   # the line bench runs at reltol 1e-5
     ("damping_noload_tran", "damping_noload", 0.25, "zeta"),
     ("damping_mid_tran", "damping_mid", 0.25, "zeta"),
     ("damping_imax_tran", "damping_imax", 0.25, "zeta"),

@@ -80,9 +80,9 @@ Every package named in the brief is served; none is replaced.
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
 - Time (dll-2mA after issue 6's second pass, December 2026, measured on 8 cores; on 2 cores the
-  core-seconds / 2): `make corners` 9 min on 8 cores (3600 core-seconds with the rebuild of
-  layout, DRC, LVS and extraction: about 30 min on 2 cores); `make mc` 18.5 min on 8 cores (7800
-  core-seconds, 7 to 8 corners a view: about 65 min on 2 cores); `make hand` 10 s; `make perf` 1
+  core-seconds / 2): `make corners` 7 min on 8 cores (2950 core-seconds with the rebuild of
+  layout, DRC, LVS and extraction: about 25 min on 2 cores); `make mc` 16 min on 8 cores (6300
+  core-seconds, 7 to 8 corners a view: about 53 min on 2 cores); `make hand` 10 s; `make perf` 1
   min on 8 cores. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line of its
   output ("ci: wall time").
 - `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and

@@ -246,3 +246,13 @@ def test_a_near_critical_pair_with_cancelling_residues_does_not_hide_a_ringing_o
     assert abs(damping.zout_damping(f, z) - 0.544) < 0.01
     fn = [fn for fn, zeta in damping.peak_dampings(f, z) if abs(zeta - 0.544) < 0.01]
     assert fn and 5e6 < fn[0] < 8e6
+
+
+@pytest.mark.parametrize("frac, counted", [(1.01, True), (0.99, False)])
+def test_a_pair_counts_from_mode_min_of_the_scale(frac, counted):
+    """significant_pairs: a pair with a swing just above / just below MODE_MIN of the given scale
+    (the Zout reading passes max |Zout|), whatever the other modes' swings."""
+    ringing = complex(-0.4 * 2e7, 2e7 * math.sqrt(1 - 0.16))
+    modes = [(ringing, frac * damping.MODE_MIN * 2.0), (complex(-1e8, 0.0), 50.0)]    # a real mode
+    assert (ringing in damping.significant_pairs(modes, scale=2.0)) is counted
+    assert abs(damping.least_zeta(modes, scale=2.0) - (0.4 if counted else damping.ZETA_NONE)) < 1e-9

@@ -1,11 +1,12 @@
 """Gates that give no figure of their own still fail just past their limit: the start-up settling
-gate of the benches and the DRC runner's completeness gate."""
+gate of the benches, the DRC runner's completeness gate, and each cross-check's tolerance."""
 import numpy as np
 import pytest
 
 from gapass import bench, signoff
 from gapass.design import default_size, load_spec
 from gapass.ldo import Ldo
+from gapass.measure import CROSSCHECKS, crosscheck
 
 spec = load_spec()
 
@@ -81,3 +82,18 @@ def test_drc_without_verdict_in_every_attempt_fails(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="sg13g2_maximal did not complete"):
         signoff.drc(tmp_path / "x.gds", tmp_path / "drc")
     assert len(seen) == signoff.DRC_ATTEMPTS
+
+
+@pytest.mark.parametrize("sec, prim, tol, how", CROSSCHECKS)
+@pytest.mark.parametrize("side", [1.0, -1.0])
+def test_each_crosscheck_tolerance_just_inside_and_just_past(sec, prim, tol, how, side):
+    """Every independent measurement against its primary at 0.9x and 1.1x its tolerance, on each
+    side (a damping pair read below ZETA_GATE, where it is compared)."""
+    p = 0.3 if how == "zeta" else 1.0
+    step = tol * (abs(p) if how in ("rel", "zeta") else 1.0)
+
+    def figs(k):
+        return [dict(name=prim, corner="c", view="schematic", value=p),
+                dict(name=sec, corner="c", view="schematic", value=p + side * k * step)]
+    assert crosscheck(figs(0.9)) == []
+    assert any(sec in line for line in crosscheck(figs(1.1)))

@@ -195,7 +195,7 @@ TAP_ACT_TOP = -0.36  # tap Activ top: 0.33 from the device (pSD.d/pSD.j/pSD.d1) 
 EXT = 0.6            # how far the source rail / drain strap run past the device for pin access
 
 
-def mos(ly, kind, w, l, ng, nets, name="", ext=EXT, supply_w=0.5):
+def mos(ly, kind, w, l, ng, nets, name="", ext=EXT, supply_w=0.5, tie=False):
     """One sg13_lv_nmos/pmos with gate contact bar, source rail, drain strap and body tap.
 
     nets = (d, g, s, b). Gate bar and its Metal1 strip on top; source strips joined by a Metal1
@@ -203,8 +203,13 @@ def mos(ly, kind, w, l, ng, nets, name="", ext=EXT, supply_w=0.5):
     tap (pSD tap for NMOS, NWell tap for PMOS) under the source rail: merged into the rail when the
     source is the body, on its own rail below otherwise. Pins: g up the middle of the gate strip,
     d at the right end of the drain strap, s at the left end of the rail (both run `ext` past the
-    device and take drops `supply_w` wide), b in the tap's middle."""
+    device and take drops `supply_w` wide), b in the tap's middle.
+    tie=True draws a tied-off device (a dummy, cells/dummy.py): every S/D strip runs down into the
+    rail and up into the gate strip, so drain, gate, source and body are the one net nets[3]; no
+    drain strap, and one pin, the rail's."""
     d, g, s, b = nets
+    if tie and len(set(nets)) != 1:
+        raise ValueError(f"a tied-off {kind} has one net on all four terminals, not {nets}")
     cell = ly.create_cell(f"{kind}_{name}" if name else kind)
     pc = pcell(ly, kind, w=si(w), l=si(l), ng=ng, m=1)
     cell.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
@@ -224,12 +229,23 @@ def mos(ly, kind, w, l, ng, nets, name="", ext=EXT, supply_w=0.5):
     box(cell, "GatPoly", Rect(gx1, wf + GATE_EXT - 0.01, gx2, wf + GATE_EXT + 0.50))
     cut_array(cell, "Cont", Rect(gx1 + 0.07, wf + 0.35, gx2 - 0.07, wf + 0.51), CONT, CONT_SP)
     gstrip = box(cell, "Metal1", Rect(gx1 - 0.05, wf + RAIL_GAP, gx2 + 0.05, wf + 0.59))
+    if tie:
+        gstrip = box(cell, "Metal1", Rect(min(gstrip.x1, strips[0][0]), gstrip.y1,
+                                          max(gstrip.x2, strips[-1][1]), gstrip.y2))
 
     # Source rail: the even strips run down into it; it runs `ext` past the left edge for the pin.
     rail = box(cell, "Metal1", Rect(-ext, -RAIL_GAP - RAIL_H, X, -RAIL_GAP))
     for i, (x1, x2) in enumerate(strips):
-        if i % 2 == 0:
+        if tie:
+            box(cell, "Metal1", Rect(x1, -RAIL_GAP - 0.01, x2, wf + RAIL_GAP + 0.01))
+        elif i % 2 == 0:
             box(cell, "Metal1", Rect(x1, -RAIL_GAP - 0.01, x2, 0.0))
+    if tie:
+        _tap(cell, kind, Rect(0.0, TAP_ACT_TOP - 0.36, X, TAP_ACT_TOP))
+        nwell = []
+        if kind == "pmos":
+            nwell.append(box(cell, "NWell", Rect(-0.31, TAP_ACT_TOP - 0.36 - 0.31, X + 0.31, wf + 0.31)))
+        return Block(cell, [Pin(b, -ext + supply_w / 2, "Metal1", rail, supply_w)], nwell)
 
     # Drain strap: Metal2 over the odd strips (widened for Via1), `ext` past the right edge.
     m = min(0.5, wf / 4)

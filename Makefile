@@ -37,7 +37,7 @@ if [ $$rc -ne 0 ]; then cat $(2)/check.txt; echo "make: the spec check failed (t
 exit $$rc
 endef
 
-.PHONY: all validate venv netlist layout drc lvs pex bench check corners mc perf unmet hand test clean
+.PHONY: all validate venv netlist layout layout-check drc lvs pex bench check corners mc perf unmet hand test clean
 .DELETE_ON_ERROR:
 
 # `make` with nothing left to do prints the last table again.
@@ -63,6 +63,17 @@ layout: $(B)/$(TOP).gds
 $(B)/$(TOP).gds: $(SRC) | validate venv
 	$(PY) -m gapass.layout --size $(SIZE) --out $@ $(if $(FAULT),--fault $(FAULT))
 
+# Layout checks on the GDS (gapass/layout_check.py): the guard rings around the EA and bias and the
+# dummy ring around the pass array; every strap and cut array of the load path within the kit's
+# current density, derated to 125 C (the straps record is written by the layout beside the GDS).
+layout-check: $(B)/layout_check.ok
+$(B)/layout_check.ok: $(B)/$(TOP).gds
+	$(PY) -m gapass.layout_check rings --gds $< --size $(SIZE)
+	$(PY) -m gapass.layout_check straps --gds $< --size $(SIZE) --straps $(B)/$(TOP).straps.json > $(B)/straps.txt \
+	    || { grep -v '^ok ' $(B)/straps.txt; exit 1; }
+	@tail -1 $(B)/straps.txt
+	touch $@
+
 # Sign-off gates: each stops make on a miss.
 drc: $(B)/drc.ok
 $(B)/drc.ok: $(B)/$(TOP).gds
@@ -75,7 +86,7 @@ $(B)/lvs.ok: $(B)/$(TOP).gds $(B)/$(TOP).cdl
 	touch $@
 
 pex: $(B)/$(TOP).pex.spice
-$(B)/$(TOP).pex.spice: $(B)/$(TOP).gds $(B)/drc.ok $(B)/lvs.ok
+$(B)/$(TOP).pex.spice: $(B)/$(TOP).gds $(B)/layout_check.ok $(B)/drc.ok $(B)/lvs.ok
 	$(PY) -m gapass.pex --gds $< --top $(TOP) --outdir $(B)
 
 # Short form: every bench at spec.yaml's CI corners, and the CI Monte Carlo, on both views.

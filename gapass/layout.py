@@ -3,31 +3,38 @@ Ldo.devices() (which blocks, which nets and how many pins all come from the netl
 
 Floorplan (x to the right, y up):
 
-    ----- top channel: Metal2 trunks, packed into tracks   [ caps, right of the row ]
-    [divider][bias][EA][pass unit x N][Rz]                 one row, bodies on y = 0
-    ----- bottom channel: Metal2 trunks, packed into tracks
+    [cap units ...]                                     satellites above: their pins face down
+    ----- top channel: trunks, packed into tracks
+    [bias][Rz][EA]                                      the row: bodies on y = 0
+    ----- bottom channel: trunks, packed into tracks
+    [pass array][divider]                               satellites below: their pins face up
 
-Blocks come from the device roles: the divider segments as a serpentine, every other rhigh of a
-role with no cell of its own (Rz) as an upright segment, the bias and EA devices as rows of
-draw.device_row, the pass units, and every cmim as a cap unit right of the row, above the top
-channel. Each leaf cell gives pins (net, x, pad); every pin gets a vertical Metal3 drop from its
-pad to a Metal2 trunk of its net, with vias at both ends. Leaf cells keep Metal3 and the channels
-free, so the router only has to keep drops of different nets apart:
-- a pin with a pin of another net above it in its column can only go down, one with a pin below
-  it only up; the others may go either way;
+The row holds the blocks whose pins lie anywhere in them (the bias, the EA, any other rhigh such
+as Rz); satellites are blocks that route their own inside and give pins on one edge only: the cap
+units (MIM, pins on their lower edge), the pass array (its load path, straps and ports inside, pins
+on its top edge) and the divider. The order and mirroring of the row and the order and x of each
+side's satellites are chosen for the least weighted wiring (draw.NET_WEIGHT), by alternating
+exhaustive searches (a few blocks a side). Every pin gets a vertical Metal3 drop from its pad to a
+trunk of its net (Metal2 for the ports, Metal4 for signals), with vias at both ends. Leaf cells
+keep Metal3 and the channels free, so the router only has to keep drops of different nets apart:
+- a row pin with a pin of another net above it in its column can only go down, one with a pin
+  below it only up; the others may go either way; a satellite's pins go towards the row;
 - a net gets a trunk in the channel its pins must reach, both if it has pins that must go each
   way (then one of its free pins, or a riser left of the row, joins the two trunks); a net whose
   pins may all go either way takes the channel most of its pins face;
-- trunks are packed into tracks (left-edge algorithm); the supply ports get wide trunks on the
-  outermost tracks (VIN/VOUT carry the load current).
+- trunks are packed into tracks (left-edge algorithm). No load current flows in the channels: the
+  pass array takes VIN and gives VOUT at its own ports, so every trunk is narrow.
 The router checks the Metal3 drops before writing anything.
 
-Pins VIN, VOUT, VREF, VSS are text on Metal2 (10/25, where the kit's LVS reads port names) plus a
-Metal2 pin box on their trunks: at the divider's taps for the nets it senses (VOUT, VSS: the
-regulation point, so the load current's drop along the trunk is inside the loop), else at the left
-end, where every port trunk starts."""
+Ports: VIN and VOUT are labelled where the pass array puts them (Metal4 text and pin box on its
+buses, where the supply and the load connect); the channel's VOUT trunk joins the port by the
+array's sense line, which carries no load current, so the divider regulates the port (Kelvin).
+VREF and VSS are text on Metal2 (10/25, where the kit's LVS reads port names) with a pin box on
+their trunks: VSS at the divider's tap, VREF at the trunk's left end. build_gds writes the load
+path's straps (pass array) beside the GDS for the strap check."""
 import argparse
 import itertools
+import json
 import sys
 from pathlib import Path
 
@@ -35,7 +42,6 @@ import klayout.db as db
 
 from .cells import draw
 from .cells.draw import Rect, box, via_array, um
-from .cells.pass_unit import PassUnit
 from .cells.ea import ErrorAmp
 from .cells.bias import Bias
 from .cells.divider_segment import DividerSegment
@@ -45,27 +51,29 @@ from .kit import KitError
 from .ldo import Ldo
 from .netlist import PINS
 
-FAULTS = ("metal_spacing", "gs_short", "divider_long")
+# Planted faults, each caught by its gate: metal_spacing (DRC), gs_short (LVS), divider_long (the
+# VOUT row, extracted), narrow_strap (the strap check: the VOUT bus drawn narrower than its current
+# needs), dummy_gap (the ring check: one dummy of the pass array's ring not drawn).
+FAULTS = ("metal_spacing", "gs_short", "divider_long", "narrow_strap", "dummy_gap")
 
-# Metal2 trunk widths (um) of the supply ports; every other net 0.5. Up to 2 mA: 4 um of Metal2
-# is far beyond ~1 mA/um.
-WIDE = {"VIN": 4.0, "VOUT": 4.0, "VSS": 3.0}
-LOAD_NETS = ("VIN", "VOUT")   # wide only where the load current flows
-NARROW_PORT = 0.5
+# Trunk widths (um): the ports' trunks carry no load current (the pass array has its own ports),
+# only the EA's, bias's and divider's few tens of uA and the caps' AC current.
+PORT_W = 1.0
 NARROW = 0.32        # signal trunks: Via3 (0.19) plus its 0.06 margins; less C than 0.5
 SIGNAL_METAL = "Metal4"   # signal trunks two metals higher than Metal2: about half the area C to substrate
 TRUNK_GAP = 0.3      # >= M2.e 0.24 (lines wider than 0.39 um)
-WIDE_GAP = 0.6       # beside the supply trunks
+WIDE_GAP = 0.6       # beside the port trunks
 END_GAP = 1.0        # between two trunks on one track, end to end
 TRUNK_EXT = 0.3      # a trunk runs this far past its outermost drops
-CLEAR = 1.0          # from the row outline to the first trunk
-BLOCK_GAP = 3.0      # between blocks in the row
-PASS_GAP = 0.6       # between pass units (their rails/straps already run 1.3 um out)
+CLEAR = 1.0          # from the row outline to the first trunk, and from the last trunk to a satellite
+BLOCK_GAP = 3.0      # between blocks in the row, and between satellites
+SAT_STEP = 2.0       # x positions tried for a side's satellites
 DIV_SPACE = 1.1      # between divider segment outlines (implant/SalBlock/EXTBlock spaces)
 RISER_PITCH = 1.0    # riser columns left of the row
 WELL_MERGE = 3.0     # NWells closer than this merge (NMOS/resistors keep >= 2.5 + their width)
 M3_SPACE = 0.24      # M3.e: drops wider than 0.39 um
 FAULT_SHIFT = 0.10   # metal_spacing: trunk moved this much towards its neighbour (gap 0.3 -> 0.2)
+PORT_LAYER = {"Metal2": ((10, 2), (10, 25)), "Metal4": ((50, 2), (50, 25))}   # pin box, text
 
 
 class _Row:
@@ -75,63 +83,105 @@ class _Row:
         self.top, self.x = top, 0.0
         self.pins, self.wells, self.drawn = [], [], []
 
-    def add(self, blk, gap=BLOCK_GAP, dy=0.0, insert=True, mirror=False):
+    def add(self, blk, gap=BLOCK_GAP, mirror=False):
         """Place blk at the cursor (mirrored left-right if asked); returns its pins, moved."""
         bb = blk.cell.dbbox()
         if mirror:
             dx = self.x + bb.right
-            t = db.Trans(db.Trans.M90, db.Point(um(dx), um(dy)))
-            flip = lambda r: Rect(dx - r.x2, r.y1 + dy, dx - r.x1, r.y2 + dy)
+            t = db.Trans(db.Trans.M90, db.Point(um(dx), 0))
+            flip = lambda r: Rect(dx - r.x2, r.y1, dx - r.x1, r.y2)
             pins = [draw.Pin(q.net, dx - q.x, q.layer, flip(q.pad), q.width) for q in blk.pins]
             self.wells += [flip(w) for w in blk.nwell]
             self.x = dx - bb.left + gap
         else:
             dx = self.x - bb.left
-            t = db.Trans(db.Point(um(dx), um(dy)))
-            pins = [q.moved(dx, dy) for q in blk.pins]
-            self.wells += [w.moved(dx, dy) for w in blk.nwell]
+            t = db.Trans(db.Point(um(dx), 0))
+            pins = [q.moved(dx, 0) for q in blk.pins]
+            self.wells += [w.moved(dx, 0) for w in blk.nwell]
             self.x = dx + bb.right + gap
-        if insert:
-            self.top.insert(db.CellInstArray(blk.cell.cell_index(), t))
+        self.top.insert(db.CellInstArray(blk.cell.cell_index(), t))
         self.drawn += blk.devices
-        return dx, pins
+        return pins
 
 
-def _row_plan(blocks, weights, tail=()):
-    """Order (and left-right mirroring of the mirrorable blocks) with the least weighted wiring:
-    each net's span over its pins, the cap units (tail) in some order right of the row (they sit
-    above the top channel there). blocks: [(Block, mirrorable)]. Exhaustive over the few top-level
-    blocks and caps. Returns ([(Block, mirrored)], [cap Block in order])."""
-    def info(blk):
-        bb = blk.cell.dbbox()
-        return bb.left, bb.right, [(q.net, q.x) for q in blk.pins]
-    binfo = [info(b) for b, _ in blocks]
-    tinfo = [info(b) for b in tail]
-    best = None
+def _row_pins(blocks, order):
+    """[(net, x, width)] of the row blocks placed in order [(index, mirrored)], and the row's width."""
+    out, x = [], 0.0
+    for i, m in order:
+        bb = blocks[i].cell.dbbox()
+        for q in blocks[i].pins:
+            out.append((q.net, x + bb.right - q.x if m else x - bb.left + q.x, q.width))
+        x += bb.width() + BLOCK_GAP
+    return out, x - BLOCK_GAP
+
+
+def _sat_pins(blocks, perm, x0):
+    """[(net, x, width)] of a side's satellites in order perm from x0, and each one's left edge."""
+    out, x, lefts = [], x0, []
+    for i in perm:
+        bb = blocks[i].cell.dbbox()
+        lefts.append(x)
+        out += [(q.net, x - bb.left + q.x, q.width) for q in blocks[i].pins]
+        x += bb.width() + BLOCK_GAP
+    return out, lefts
+
+
+def _cost(pins, weights):
+    span = {}
+    for net, x, _w in pins:
+        a, b = span.get(net, (x, x))
+        span[net] = (min(a, x), max(b, x))
+    return sum(weights.get(n, 1.0) * (b - a) for n, (a, b) in span.items())
+
+
+def _clash(sat, row):
+    """Whether a satellite's port pin shares a column with a row pin of a port net. Satellites drop
+    on Metal5, over the row's Metal3 drops, and land on signal trunks (Metal4) by Via4 alone; on a
+    port trunk (Metal2, the outermost tracks) they land by a via stack whose Metal3 pad would meet
+    a row pin's drop to a port trunk in that column."""
+    return any(n in PINS and m in PINS and abs(x - y) < (w + v) / 2 + M3_SPACE
+               for n, x, w in sat for m, y, v in row)
+
+
+def _plan(row_blocks, sats, weights):
+    """The row's order and mirroring, and each side's satellite order and x, with the least
+    weighted wiring: exhaustive over each part in turn, the others held, until nothing changes.
+    row_blocks: [(Block, mirrorable)]; sats: {side: [Block]}. Returns (row order [(i, mirrored)],
+    {side: [(i, left x)]})."""
+    blocks = [b for b, _ in row_blocks]
+    row_opts = []
     for perm in itertools.permutations(range(len(blocks))):
-        flips = [(False, True) if blocks[i][1] else (False,) for i in perm]
-        for mir in itertools.product(*flips):
-            x, span = 0.0, {}
-
-            def put(inf, m):
-                nonlocal x
-                left, right, pins = inf
-                for net, px in pins:
-                    xx = x + right - px if m else x - left + px
-                    a, b = span.get(net, (xx, xx))
-                    span[net] = (min(a, xx), max(b, xx))
-                x += right - left + BLOCK_GAP
-            for i, m in zip(perm, mir):
-                put(binfo[i], m)
-            row_span, row_x = dict(span), x
-            for tperm in itertools.permutations(range(len(tail))):
-                span, x = dict(row_span), row_x
-                for j in tperm:
-                    put(tinfo[j], False)
-                cost = sum(weights.get(n, 1.0) * (b - a) for n, (a, b) in span.items())
-                if best is None or cost < best[0] - 1e-9:
-                    best = (cost, perm, mir, tperm)
-    return [(blocks[i][0], m) for i, m in zip(best[1], best[2])], [tail[j] for j in best[3]]
+        for mir in itertools.product(*[(False, True) if row_blocks[i][1] else (False,) for i in perm]):
+            row_opts.append(list(zip(perm, mir)))
+    row_w = _row_pins(blocks, row_opts[0])[1]
+    sat_opts = {}
+    for side, sb in sats.items():
+        opts = []
+        for perm in itertools.permutations(range(len(sb))):
+            total = sum(b.cell.dbbox().width() for b in sb) + BLOCK_GAP * (len(sb) - 1)
+            n = max(0, int((row_w - total) // SAT_STEP))
+            for k in range(n + 1):
+                pins, lefts = _sat_pins(sb, perm, k * SAT_STEP)
+                opts.append((pins, list(zip(perm, lefts))))
+        sat_opts[side] = opts or [([], [])]
+    row = row_opts[0]
+    chosen = {side: opts[0] for side, opts in sat_opts.items()}
+    for _ in range(4):
+        others = [p for side in chosen for p in chosen[side][0]]
+        inf = float("inf")
+        row = min(row_opts, key=lambda o: inf if _clash(others, _row_pins(blocks, o)[0]) else
+                  _cost(_row_pins(blocks, o)[0] + others, weights))
+        rp = _row_pins(blocks, row)[0]
+        before = {s: c[1] for s, c in chosen.items()}
+        for side in sat_opts:
+            rest = rp + [p for s in chosen if s != side for p in chosen[s][0]]
+            chosen[side] = min(sat_opts[side], key=lambda o: inf if _clash(o[0], rp) else
+                               _cost(rest + o[0], weights))
+            if _clash(chosen[side][0], rp):
+                raise RuntimeError(f"no place for the {side} satellites clear of the row's pins")
+        if before == {s: c[1] for s, c in chosen.items()}:
+            break
+    return row, {side: c[1] for side, c in chosen.items()}
 
 
 def _trunk_metal(net):
@@ -153,10 +203,11 @@ def _columns(pins):
 
 
 def _pack(spans, widths):
-    """Tracks of a channel, from the row outwards: [[net, ...], ...]. Narrow trunks packed by the
-    left-edge algorithm; each wide trunk on a track of its own outside them, narrowest first."""
+    """Tracks of a channel, from the row outwards: [[net, ...], ...]. The signal trunks packed by
+    the left-edge algorithm; each port trunk on a track of its own outside them (the satellites'
+    via stacks land there, clear of the signal drops)."""
     tracks, ends = [], []
-    for net in sorted((n for n in spans if widths[n] <= 1.0), key=lambda n: (spans[n][0], n)):
+    for net in sorted((n for n in spans if n not in PINS), key=lambda n: (spans[n][0], n)):
         x1, x2 = spans[net]
         for k, end in enumerate(ends):
             if end + END_GAP <= x1:
@@ -166,7 +217,7 @@ def _pack(spans, widths):
         else:
             tracks.append([net])
             ends.append(x2)
-    for net in sorted((n for n in spans if widths[n] > 1.0), key=lambda n: (widths[n], n)):
+    for net in sorted((n for n in spans if n in PINS), key=lambda n: (widths[n], n)):
         tracks.append([net])
     return tracks
 
@@ -177,7 +228,7 @@ def _stack(tracks, widths, y_start, upward):
     for tr in tracks:
         w = max(widths[n] for n in tr)
         if prev_w is not None:
-            y += (WIDE_GAP if max(w, prev_w) > 1 else TRUNK_GAP) * (1 if upward else -1)
+            y += (WIDE_GAP if max(w, prev_w) >= PORT_W else TRUNK_GAP) * (1 if upward else -1)
         for n in tr:
             out[n] = (y, y + widths[n]) if upward else (y - widths[n], y)
         y = y + w if upward else y - w
@@ -212,8 +263,32 @@ def _pin_pad(top, pin):
     return reg
 
 
+def _divider_block(ly, p, div, schematic, fault):
+    """The divider's segments as a serpentine; pins only on the nets that leave it."""
+    seg = DividerSegment(p["divider"]["segment"])
+    long_one = div[min(1, len(div) - 1)].name if fault == "divider_long" else None
+    dcell = ly.create_cell("divider")
+    segs = []
+    for d in div:
+        sub, lo, hi = seg.layout(ly, d.name, *d.nets, stretch=1.2 if d.name == long_one else 1.0)
+        segs.append((sub, lo, hi, d.nets[0], d.nets[1]))
+    pitch = max(s[0].dbbox().width() for s in segs) + DIV_SPACE
+    pads = draw.serpentine(dcell, segs, pitch)
+    outside = {n for d in schematic if d.role != "divider" for n in d.nets} | set(PINS)
+    dpins = [draw.Pin(n, r[0].cx, "Metal1", r[0]) for n, r in pads.items() if n in outside]
+    return draw.Block(dcell, dpins, devices=div)
+
+
+def _label(top, net, r, layer):
+    """A port: pin box and text on `layer` over r."""
+    ly = top.layout()
+    pin, text = PORT_LAYER[layer]
+    top.shapes(ly.layer(*pin)).insert(draw.dbox(r))
+    top.shapes(ly.layer(*text)).insert(db.Text(net, db.Trans(db.Point(um(r.cx), um(r.cy)))))
+
+
 def build(size, fault=None):
-    """The layout in memory: (klayout Layout, top cell)."""
+    """The layout in memory: (klayout Layout, top cell, straps record in top coordinates)."""
     if fault is not None and fault not in FAULTS:
         raise ValueError(f"unknown fault '{fault}'; known: {', '.join(FAULTS)}")
     ldo = Ldo(size)
@@ -222,82 +297,46 @@ def build(size, fault=None):
     role = lambda r: [d for d in schematic if d.role == r]
     ly = draw.new_layout()
     top = ly.create_cell(ldo.name)
-    row = _Row(top)
-    pins, blocks, sense = [], [], {}
 
-    # Divider: its segments as a serpentine; pins only on the nets that leave it.
-    div = role("divider")
-    if div:
-        seg = DividerSegment(p["divider"]["segment"])
-        long_one = div[min(1, len(div) - 1)].name if fault == "divider_long" else None
-        dcell = ly.create_cell("divider")
-        segs = []
-        for d in div:
-            sub, lo, hi = seg.layout(ly, d.name, *d.nets, stretch=1.2 if d.name == long_one else 1.0)
-            segs.append((sub, lo, hi, d.nets[0], d.nets[1]))
-        pitch = max(s[0].dbbox().width() for s in segs) + DIV_SPACE
-        pads = draw.serpentine(dcell, segs, pitch)
-        outside = {n for d in schematic if d.role != "divider" for n in d.nets} | set(PINS)
-        dpins = [draw.Pin(n, r[0].cx, "Metal1", r[0]) for n, r in pads.items() if n in outside]
-        blocks.append((draw.Block(dcell, dpins, devices=div), True))
-
-    # Bias and EA: rows of their devices.
-    blocks.append((Bias(p["bias"]).layout(ly, role("bias")), True))
-    blocks.append((ErrorAmp(p["ea"]).layout(ly, role("ea")), True))
-
-    # Pass units: one cell, placed N times in an array cell.
-    pass_devs = role("pass")
-    unit = PassUnit(p["pass_unit"])
-    ublk = unit.layout(ly, 1, *pass_devs[0].nets)
-    acell = ly.create_cell("pass_array")
-    ubb = ublk.cell.dbbox()
-    apins, awells, pass_pos = [], [], []
-    for k, d in enumerate(pass_devs):
-        dx = k * (ubb.width() + PASS_GAP) - ubb.left
-        acell.insert(db.CellInstArray(ublk.cell.cell_index(), db.Trans(db.Point(um(dx), 0))))
-        apins += [q.moved(dx, 0) for q in ublk.pins]
-        awells += [w.moved(dx, 0) for w in ublk.nwell]
-        pass_pos.append(dx)
-    blocks.append((draw.Block(acell, apins, awells, devices=pass_devs), False))
-
-    # Any other resistor (Rz): an upright straight segment of its own.
+    # The row: bias, EA, and any other rhigh (Rz) upright on its own.
+    row_blocks = [(Bias(p["bias"]).layout(ly, role("bias")), True),
+                  (ErrorAmp(p["ea"]).layout(ly, role("ea")), True)]
     for d in schematic:
         if d.kind == "rhigh" and d.role not in ("divider", "bias", "ea"):
-            blocks.append((DividerSegment({"w": d.w, "l": d.l}).block(ly, d), False))
+            row_blocks.append((DividerSegment({"w": d.w, "l": d.l}).block(ly, d), False))
 
-    # Caps: right of the row, above the top channel (y fixed once the channel is known).
-    cap_blocks = [CapUnit({"w": d.w, "l": d.l}).layout(ly, d.name, *d.nets, d.role)
-                  for d in schematic if d.kind == "cmim"]
+    # Satellites: the cap units above; the pass array and the divider below.
+    pa = ldo.pass_array().layout(ly, "VOUT", "gate", "VIN", "VIN", fault=fault)
+    sats = {"top": [CapUnit({"w": d.w, "l": d.l}).layout(ly, d.name, *d.nets, d.role)
+                    for d in schematic if d.kind == "cmim"],
+            "bot": [pa.block]}
+    div = role("divider")
+    if div:
+        sats["bot"].append(_divider_block(ly, p, div, schematic, fault))
 
-    # Order: the least weighted wiring of the signal nets (their capacitance costs phase margin),
-    # caps included.
-    order, cap_order = _row_plan(blocks, draw.NET_WEIGHT, cap_blocks)
-    for blk, mirror in order:
-        dx, pp = row.add(blk, mirror=mirror)
-        pins += pp
-        if div and blk.devices is div:
-            # The divider's taps are the regulation (Kelvin) points: the ports are labelled there,
-            # so the load current's drop along a trunk stays inside the loop.
-            sense.update({q.net: q.x for q in pp if q.net in PINS and q.net not in LOAD_NETS})
-        if blk.cell is acell:
-            pass_x = dx
-            # VIN enters in the middle of the pass array: the load current runs at most half
-            # the array along the trunk (the port sits where the supply pad connects).
-            # VOUT likewise: no load current flows from there to the divider's tap, so the tap
-            # still senses the port (Kelvin).
-            sense["VIN"] = sense["VOUT"] = (min(q.x for q in pp) + max(q.x for q in pp)) / 2
-
+    order, sat_x = _plan(row_blocks, sats, draw.NET_WEIGHT)
+    row = _Row(top)
+    pins, sense = [], {}
+    for i, m in order:
+        pins += row.add(row_blocks[i][0], mirror=m)
     row_bb = top.dbbox()
     row_bb = Rect(row_bb.left, row_bb.bottom, row_bb.right, row_bb.top)
-
-    caps = [(blk, row.add(blk, insert=False)[0]) for blk in cap_order]
+    drawn = list(row.drawn)
+    # satellites: x now, y once the channels are stacked; pins in satellite-local y for now
+    placed = {side: [] for side in sats}
+    for side, xs in sat_x.items():
+        for i, x0 in xs:
+            blk = sats[side][i]
+            dx = x0 + row_bb.x1 - blk.cell.dbbox().left
+            placed[side].append((blk, dx))
+            drawn += blk.devices
 
     # The drawing must hold exactly the schematic's devices, sizes and nets.
     key = lambda d: (d.name, d.kind, tuple(d.nets), d.w, d.l, d.ng, d.m)
-    if sorted(map(key, row.drawn)) != sorted(map(key, schematic)):
+    if sorted(map(key, drawn)) != sorted(map(key, schematic)):
         raise RuntimeError("the layout's devices differ from Ldo.devices()")
 
-    # NWells: merge the ones close together (only PMOS lie between them), else keep apart.
+    # NWells of the row: merge the ones close together (only PMOS lie between them), else keep apart.
     groups = []
     for w in sorted(row.wells):
         if groups and w.x1 - groups[-1].x2 < WELL_MERGE:
@@ -322,13 +361,21 @@ def build(size, fault=None):
             s.add("top")
         v = votes.setdefault(pin.net, [0, 0])
         v[pin.pad.cy < mid] += 1
-    cap_nets = {q.net for blk, _ in caps for q in blk.pins}
+    sat_side = {}
+    for side, items in placed.items():
+        for blk, dx in items:
+            for q in blk.pins:
+                sat_side.setdefault(q.net, set()).add(side)
     chans = {}
-    for net in sorted(set(must) | cap_nets):
-        s = must.get(net, set())
+    for net in sorted(set(must) | set(sat_side)):
+        s = set(must.get(net, set()))
+        # a net only satellites of one side use needs that side's trunk; a row pin may use it too
+        if not s and net in sat_side:
+            s = set(sat_side[net]) if len(sat_side[net]) == 1 else set()
         if not s:
             v = votes.get(net, [1, 0])
             s = {"top"} if v[0] >= v[1] else {"bot"}
+        s |= sat_side.get(net, set())
         chans[net] = s
 
     # Risers for nets with both trunks: a free pin of the net, else a column left of the row.
@@ -339,10 +386,9 @@ def build(size, fault=None):
             risers[net] = free[0]
         else:
             riser_x.append((net, row_bb.x1 - RISER_PITCH * (len(riser_x) + 1)))
-    left = min([row_bb.x1] + [x - 0.25 for _, x in riser_x])
 
-    # Trunk spans from the drops (ports from the left edge), then tracks and y positions.
-    widths = {n: WIDE.get(n, NARROW) for n in chans}
+    # Trunk spans from the drops, then tracks and y positions.
+    widths = {n: PORT_W if n in PINS else NARROW for n in chans}
     spans = {"top": {}, "bot": {}}
 
     def reach(ch, net, x1, x2):
@@ -351,44 +397,31 @@ def build(size, fault=None):
     for q in pins:
         for ch in chans[q.net]:
             reach(ch, q.net, q.x - q.width / 2 - TRUNK_EXT, q.x + q.width / 2 + TRUNK_EXT)
-    for blk, dx in caps:
-        for q in blk.pins:
-            ch = "top" if "top" in chans[q.net] else "bot"
-            reach(ch, q.net, q.x + dx - q.width / 2 - TRUNK_EXT, q.x + dx + q.width / 2 + TRUNK_EXT)
+    for side, items in placed.items():
+        for blk, dx in items:
+            for q in blk.pins:
+                reach(side, q.net, q.x + dx - q.width / 2 - TRUNK_EXT, q.x + dx + q.width / 2 + TRUNK_EXT)
     for net, x in riser_x:
         for ch in ("top", "bot"):
             reach(ch, net, x - 0.25 - TRUNK_EXT, x + 0.25 + TRUNK_EXT)
-    # Load-current nets: full width only where the load current flows (between their wide pins:
-    # pass units, caps), a NARROW_PORT strip along the row-side edge elsewhere (less C).
-    heavy = {"top": {}, "bot": {}}
-    for ch in spans:
-        for net in LOAD_NETS:
-            xs = [q.x for q in pins if q.net == net and q.width >= 1.0 and ch in chans[q.net]]
-            xs += [q.x + dx for blk, dx in caps for q in blk.pins if q.net == net and q.width >= 1.0
-                   and ch == ("top" if "top" in chans[q.net] else "bot")]
-            if xs and net in spans[ch]:
-                heavy[ch][net] = (min(xs) - 0.5 - TRUNK_EXT, max(xs) + 0.5 + TRUNK_EXT)
     top_tracks = _pack(spans["top"], widths)
     bot_tracks = _pack(spans["bot"], widths)
-    trunks = {"top": None, "bot": None}
+    trunks = {}
     trunks["top"], top_y = _stack(top_tracks, widths, row_bb.y2 + CLEAR, upward=True)
-    trunks["bot"], _ = _stack(bot_tracks, widths, row_bb.y1 - CLEAR, upward=False)
+    trunks["bot"], bot_y = _stack(bot_tracks, widths, row_bb.y1 - CLEAR, upward=False)
 
-    def trunk_y(ch, net, x):
-        """The trunk's y range where a drop at x lands: the narrow strip outside the heavy span."""
-        y1, y2 = trunks[ch][net]
-        h = heavy[ch].get(net)
-        if h is None or h[0] <= x <= h[1]:
-            return y1, y2
-        return (y1, y1 + NARROW_PORT) if ch == "top" else (y2 - NARROW_PORT, y2)
-
-    # Place the caps above the top channel.
-    cap_y = top_y + CLEAR
-    for blk, dx in caps:
-        dy = cap_y - blk.cell.dbbox().bottom
-        top.insert(db.CellInstArray(blk.cell.cell_index(), db.Trans(db.Point(um(dx), um(dy)))))
-        pins_c = [q.moved(dx, dy) for q in blk.pins]
-        blk.placed = pins_c
+    # Place the satellites beyond their channel; their pins in top coordinates.
+    sat_pins, offsets = [], {}
+    for side, items in placed.items():
+        for blk, dx in items:
+            bb = blk.cell.dbbox()
+            dy = top_y + CLEAR - bb.bottom if side == "top" else bot_y - CLEAR - bb.top
+            top.insert(db.CellInstArray(blk.cell.cell_index(), db.Trans(db.Point(um(dx), um(dy)))))
+            sat_pins += [(side, q.moved(dx, dy)) for q in blk.pins]
+            offsets[id(blk)] = (dx, dy)
+            if div and blk.devices is div:
+                # The divider's VSS tap is where VSS is labelled: the regulation point's ground.
+                sense.update({q.net: q.x + dx for q in blk.pins if q.net == "VSS"})
 
     # Drops, pin vias and trunk vias.
     drops = []
@@ -397,7 +430,7 @@ def build(size, fault=None):
         r = Rect(x - half, y_lo, x + half, y_hi)
         box(top, "Metal3", r)
         for ch in lands:
-            y1, y2 = trunk_y(ch, net, x)
+            y1, y2 = trunks[ch][net]
             via_array(top, _trunk_metal(net) if net in PINS else "Metal3", Rect(r.x1, y1, r.x2, y2))
         drops.append((net, r))
 
@@ -410,15 +443,33 @@ def build(size, fault=None):
                 ["top" if q.pad.cy >= mid else "bot"]
         else:
             lands = list(s)
-        ys = [reg.y1, reg.y2] + [y for ch in lands for y in trunk_y(ch, q.net, q.x)]
+        ys = [reg.y1, reg.y2] + [y for ch in lands for y in trunks[ch][q.net]]
         drop(q.net, q.x, q.width / 2, min(ys), max(ys), lands)
-    for blk, _ in caps:
-        for q in blk.placed:
-            ch = "top" if "top" in chans[q.net] else "bot"
-            y1, _y2 = trunk_y(ch, q.net, q.x)
-            drop(q.net, q.x, q.width / 2, y1, q.pad.y2, [ch])
+    m5_drops = []
+    for side, q in sat_pins:
+        # Metal5 from the pad (a via stack up to it from the pad's metal) to the trunk
+        half = q.width / 2
+        reg = q.pad.clip_x(q.x - half, q.x + half)
+        if q.layer in ("Metal1", "Metal2"):
+            reg = _pin_pad(top, q)
+            box(top, "Metal3", Rect(min(reg.x1, reg.cx - 0.2), min(reg.y1, reg.cy - 0.2),
+                                    max(reg.x2, reg.cx + 0.2), max(reg.y2, reg.cy + 0.2)))
+            draw.stack(top, reg, "Metal3", "Metal5")
+        elif q.layer != "Metal5":
+            draw.stack(top, reg, q.layer, "Metal5")
+        y1, y2 = trunks[side][q.net]
+        r = Rect(q.x - half, y1, q.x + half, reg.y2) if side == "top" else Rect(q.x - half, reg.y1, q.x + half, y2)
+        box(top, "Metal5", r)
+        land = Rect(r.x1, y1, r.x2, y2)
+        if q.net in PINS:
+            draw.stack(top, land, "Metal2", "Metal5")
+            drops.append((q.net, land))       # its Metal3 pad, against the row's drops
+        else:
+            via_array(top, "Metal4", land)
+        m5_drops.append((q.net, r))
+    _check_drops(m5_drops)
     for net, x in riser_x:
-        (b1, _), (_, t2) = trunk_y("bot", net, x), trunk_y("top", net, x)
+        (b1, _), (_, t2) = trunks["bot"][net], trunks["top"][net]
         drop(net, x, 0.25, b1, t2, ["top", "bot"])
     _check_drops(drops)
 
@@ -433,51 +484,62 @@ def build(size, fault=None):
                 for a in tracks[k]:
                     for b in tracks[k + 1]:
                         (a1, a2), (b1, b2) = spans[ch][a], spans[ch][b]
-                        if widths[a] <= 1 and widths[b] <= 1 and a1 < b2 and b1 < a2:
+                        if widths[a] <= 1 and widths[b] <= 1 and widths[a] == widths[b] \
+                                and _trunk_metal(a) == _trunk_metal(b) and a1 < b2 and b1 < a2:
                             cands.append((a != "fb", ch, a, sign))
         if not cands:
-            raise RuntimeError("metal_spacing: no two neighbouring narrow trunks overlap")
+            raise RuntimeError("metal_spacing: no two neighbouring narrow trunks on one metal overlap")
         _, ch, net, sign = min(cands)
         shift[(ch, net)] = sign * FAULT_SHIFT
-    labelled = set()
+    labelled = set(pa.ports)
+    pdx, pdy = offsets[id(pa.block)]
+    for net, r in pa.ports.items():
+        _label(top, net, r.moved(pdx, pdy), "Metal4")
     for ch in ("top", "bot"):
         for net, (y1, y2) in trunks[ch].items():
             x1, x2 = spans[ch][net]
             d = shift.get((ch, net), 0.0)
-            h = heavy[ch].get(net)
-            if h is None:
-                box(top, _trunk_metal(net), Rect(x1, y1 + d, x2, y2 + d))
-            else:
-                box(top, _trunk_metal(net), Rect(max(x1, h[0]), y1, min(x2, h[1]), y2))
-                ny1, ny2 = (y1, y1 + NARROW_PORT) if ch == "top" else (y2 - NARROW_PORT, y2)
-                box(top, _trunk_metal(net), Rect(x1, ny1, x2, ny2))
+            box(top, _trunk_metal(net), Rect(x1, y1 + d, x2, y2 + d))
             if net in PINS and net not in labelled:
                 labelled.add(net)
                 lx = sense.get(net, x1 + 1.0)
-                lab = Rect(max(x1, lx - 1.0), y1, min(x2, lx + 1.0), y2)
-                box(top, "Metal2.pin", lab)
-                t = db.Text(net, db.Trans(db.Point(um(lab.cx), um(lab.cy))))
-                top.shapes(ly.layer(*draw.LAYERS["Metal2.text"])).insert(t)
+                _label(top, net, Rect(max(x1, lx - 1.0), y1, min(x2, lx + 1.0), y2), "Metal2")
 
     if fault == "gs_short":
-        # Metal1 from the first source strip of one pass unit to its gate strip.
-        r = ublk.marks["gate_to_source"]
-        box(top, "Metal1", r.moved(pass_x + pass_pos[len(pass_pos) // 2], 0))
-    return ly, top
+        # Metal1 from the first source strip of one working pass unit to its gate strip.
+        box(top, "Metal1", pa.block.marks["gate_to_source"].moved(pdx, pdy))
+
+    def moved(e):
+        r = Rect(*e["rect"]).moved(pdx, pdy)
+        return dict(e, rect=[round(v, 4) for v in (r.x1, r.y1, r.x2, r.y2)])
+    straps = {kind: [moved(e) for e in items] for kind, items in pa.straps.items()}
+    return ly, top, straps
 
 
 def build_gds(size, out_path, fault=None):
     """Write the layout of `size` to out_path (top cell Ldo(size).name, no timestamps, so the
-    same inputs give the same bytes). Returns the top cell's size in um (width, height)."""
-    ly, top = build(size, fault)
+    same inputs give the same bytes), and beside it <stem>.straps.json: the load path's straps and
+    cut arrays with their currents at Imax, for the strap check. Returns the top cell's size in
+    um (width, height)."""
+    ly, top, straps = build(size, fault)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
+    side = straps_path(out_path)
+    side.unlink(missing_ok=True)
     opt = db.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.gds2_write_timestamps = False
     ly.write(str(out_path), opt)
+    from .design import load_spec
+    rec = {"size": size, "imax_mA": load_spec()["sizes"][size]["imax"] * 1e3, **straps}
+    side.write_text(json.dumps(rec, indent=1) + "\n")
     bb = top.dbbox()
     return round(bb.width(), 3), round(bb.height(), 3)
+
+
+def straps_path(gds):
+    gds = Path(gds)
+    return gds.with_name(gds.stem + ".straps.json")
 
 
 def main(argv=None):
@@ -491,7 +553,8 @@ def main(argv=None):
     except (SpecError, KitError) as e:     # a bad spec/design file or no kit: its one line, no traceback
         print(e, file=sys.stderr)
         return 1
-    print(f"{a.out}: {Ldo(a.size).name} {w} x {h} um" + (f" (fault {a.fault})" if a.fault else ""))
+    print(f"{a.out}: {Ldo(a.size).name} {w} x {h} um, {w * h:.0f} um2, aspect {max(w, h) / min(w, h):.2f}:1"
+          + (f" (fault {a.fault})" if a.fault else ""))
     return 0
 
 

@@ -1,12 +1,13 @@
 """The regulator: leaf cells put together into the schematic of record.
 
 Pins VIN, VOUT, VREF, VSS. Internal nets: gate (EA output = pass gate), fb, nbias, pbias, cc_top."""
-from .cells.pass_unit import PassUnit
+from .cells.pass_array import PassArray
 from .cells.ea import ErrorAmp
 from .cells.bias import Bias
 from .cells.divider_segment import DividerSegment
 from .cells.cap_unit import CapUnit
-from .design import load_design
+from .layout_check import Limits
+from .design import load_design, load_spec
 from .netlist import subckt
 
 TOP = "ldo"
@@ -21,9 +22,7 @@ class Ldo:
     def devices(self):
         p = self.p
         devs = []
-        unit = PassUnit(p["pass_unit"])
-        for k in range(int(p["n_pass"])):
-            devs += unit.devices(k + 1, "VOUT", "gate", "VIN", "VIN")
+        devs += self.pass_array().devices("VOUT", "gate", "VIN", "VIN")
         devs += ErrorAmp(p["ea"]).devices("VIN", "VSS", "fb", "VREF", "gate", "nbias", "pbias")
         devs += Bias(p["bias"]).devices("VIN", "VSS", "VOUT", "nbias", "pbias")
         seg = DividerSegment(p["divider"]["segment"])
@@ -53,6 +52,11 @@ class Ldo:
         # 26 kohm: DC and PSRR figures keep their values.
         devs += CapUnit(p["cff"]).devices("CFF", "fb", "VOUT", "cff")
         return devs
+
+    def pass_array(self):
+        """The N pass units in their grid with the dummy ring, straps sized for this size's Imax."""
+        return PassArray(self.p["pass_unit"], self.p["n_pass"], load_spec()["sizes"][self.size]["imax"],
+                         Limits(load_spec()))
 
     def spice(self, flavor="ngspice"):
         return subckt(self.name, self.devices(), flavor)

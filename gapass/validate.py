@@ -201,6 +201,56 @@ def validate_spec(spec, path):
             if v not in table[kind]:
                 c.fail(f"{where}.{kind}", f"{v!r} is not in corner_table.{kind} "
                                           f"({', '.join(map(str, table[kind]))})")
+    _current_density(c, spec)
+
+
+K_B = 8.617333262e-5   # eV/K
+
+
+def black_factor(ea_ev, n, t_quoted_c, t_hot_c):
+    """The current-density factor that keeps an electromigration lifetime quoted at t_quoted_c
+    at t_hot_c, from Black's equation MTTF ~ J^-n exp(Ea/kT): 1 when t_hot_c is not hotter."""
+    if t_hot_c <= t_quoted_c:
+        return 1.0
+    return math.exp(ea_ev / (n * K_B) * (1 / (t_hot_c + 273.15) - 1 / (t_quoted_c + 273.15)))
+
+
+def _current_density(c, spec):
+    """spec.yaml's current_density: the kit's electromigration limits, by layer (layer names of
+    cells/draw.py's LAYERS), and the derating to the hottest corner (recomputed here)."""
+    from .cells.draw import LAYERS     # here: it loads klayout.db, which the rest does not need
+    cd = c.get(spec, "current_density", "", dict)
+    w = "current_density"
+    if not isinstance(c.get(cd, "source", w), str):
+        c.fail(f"{w}.source", "must say where the limits come from")
+    t_q = c.get(cd, "quoted_at_c", w, "num")
+    c.get(cd, "lifetime_years", w, "pos")
+    for key, want in (("metals", dict), ("cuts_ma", dict)):
+        for name, v in c.get(cd, key, w, want).items():
+            if name not in LAYERS or "." in name:
+                c.fail(f"{w}.{key}.{name}", f"not a layer of gapass/cells/draw.py LAYERS{_hint(name, LAYERS)}")
+            if key == "cuts_ma":
+                c.get(cd[key], name, f"{w}.{key}", "pos")
+                continue
+            m = _join(f"{w}.{key}", name)
+            c.get(c.mapping(v, m), "ma_per_um", m, "pos")
+            narrow = [k for k in ("w_wide_um", "narrow_ma", "w_min_um") if k in v]
+            if narrow:
+                for k in ("w_wide_um", "narrow_ma", "w_min_um"):
+                    c.get(v, k, m, "pos")
+                if v["w_min_um"] >= v["w_wide_um"]:
+                    c.fail(m, f"w_min_um {v['w_min_um']} is not below w_wide_um {v['w_wide_um']}")
+    d = c.get(cd, "derating", w, dict)
+    wd = f"{w}.derating"
+    f = c.get(d, "factor", wd, "pos")
+    n, ea = c.get(d, "black_n", wd, "pos"), c.get(d, "ea_ev", wd, "pos")
+    if not isinstance(d.get("reason"), str) or not d["reason"].strip():
+        c.fail(f"{wd}.reason", "must say why the limits are derated")
+    hot = max(spec["corner_table"]["temp_c"])
+    want = black_factor(ea, n, t_q, hot)
+    if abs(f - want) > 0.005:
+        c.fail(f"{wd}.factor", f"{f} is not Black's factor {want:.3f} (n = {n:g}, Ea = {ea:g} eV, "
+                               f"{t_q:g} C to the hottest corner_table.temp_c {hot:g} C)")
 
 
 # --- design.yaml --------------------------------------------------------------------------------

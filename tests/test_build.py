@@ -65,3 +65,23 @@ def test_ci_monte_carlo_ran_at_its_corners_with_fixed_runs():
             assert runs == set(range(mc["ci_runs"])), (view, corner)
         assert all(r["value"] is not None for r in recs)
     assert load("check.json")["mc"], "the check did not judge the Monte Carlo runs"
+
+
+def test_kelvin_sense_extracted_load_regulation_within_0p2_mv_of_the_schematic():
+    """The divider taps VOUT at the port by a line that carries no load current (the pass array's
+    sense line): the load current's drop along the straps stays inside the loop, so the extracted
+    view regulates as well as the schematic, at every CI corner (issue 7: within 0.2 mV)."""
+    figs = {(f["name"], f["corner"], f["view"]): f["value"] for f in load("figures.json")}
+    for corner in spec["ci_corners"]:
+        sch = figs[("load_regulation", corner, "schematic")]
+        ext = figs[("load_regulation", corner, "extracted")]
+        assert abs(ext - sch) <= 0.2e-3, (corner, sch, ext)
+
+
+def test_layout_is_no_worse_than_2_to_1_and_its_checks_passed():
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(B / f"{TOP}.gds"))
+    bb = ly.top_cell().dbbox()
+    assert max(bb.width(), bb.height()) / min(bb.width(), bb.height()) <= 2.0, (bb.width(), bb.height())
+    assert (B / "layout_check.ok").exists()

@@ -101,6 +101,28 @@ def test_make_lvs_stops_on_a_gate_source_short(tmp_path):
     assert not (b / "lvs.ok").exists()
 
 
+def test_make_layout_check_passes_the_nominal_layout(tmp_path):
+    b = tmp_path / "b"
+    rc, out = make(b, "layout-check", env=make_env(tmp_path))
+    assert rc == 0, out
+    assert "layout_check rings: ok" in out and "layout_check straps: ok" in out, out
+    assert (b / "layout_check.ok").exists()
+
+
+@pytest.mark.parametrize("fault, says", [
+    ("dummy_gap", "not enclosed by a closed ring of dummy units"),
+    ("narrow_strap", "FAIL VOUT Metal4 VOUT bus"),
+])
+def test_make_layout_check_stops_on_a_planted_fault(tmp_path, fault, says):
+    b = tmp_path / "b"
+    rc, out = make(b, "layout-check", f"FAULT={fault}", env=make_env(tmp_path))
+    assert rc != 0, out
+    assert (b / f"{TOP}.gds").exists(), out          # the layout was built: the check stopped make
+    assert says in out, out
+    assert f"{b}/layout_check.ok] Error" in out, out
+    assert not (b / "layout_check.ok").exists()
+
+
 # ---------------------------------------------------------------------------------------------
 # A failing deck
 # ---------------------------------------------------------------------------------------------

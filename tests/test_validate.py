@@ -183,6 +183,20 @@ def test_design_size_not_in_spec(tmp_path, monkeypatch):
      "rows[gm_imax].what: a row of our own (source: own) says 'not from the brief'"),
     (lambda s: s["rows"][2].update(source="own"), "rows[iq].what: a row of our own"),
     (lambda s: s["sizes"]["pibank-5mA"].update(default=True), "sizes: exactly one size must be the default"),
+    (lambda s: s.pop("current_density"), "current_density: missing key"),
+    (lambda s: s["current_density"]["derating"].update(factor=0.6),
+     "current_density.derating.factor: 0.6 is not Black's factor 0.500 (n = 2, Ea = 0.9 eV, 105 C to "
+     "the hottest corner_table.temp_c 125 C)"),
+    (lambda s: s["current_density"].update(quoted_at_c=125), "current_density.derating.factor: 0.5 is not Black's factor 1.000"),
+    (lambda s: s["current_density"]["derating"].update(reason=""), "current_density.derating.reason: must say why"),
+    (lambda s: s["current_density"]["metals"].update(Metal9={"ma_per_um": 2.0}),
+     "current_density.metals.Metal9: not a layer of gapass/cells/draw.py LAYERS"),
+    (lambda s: s["current_density"]["metals"]["Metal1"].pop("narrow_ma"), "current_density.metals.Metal1.narrow_ma: missing key"),
+    (lambda s: s["current_density"]["metals"]["Metal2"].update(w_min_um=0.3),
+     "current_density.metals.Metal2: w_min_um 0.3 is not below w_wide_um 0.3"),
+    (lambda s: s["current_density"]["cuts_ma"].update(Via1=0), "current_density.cuts_ma.Via1: 0 is not positive"),
+    (lambda s: s["current_density"]["cuts_ma"].update(Via5=0.4),
+     "current_density.cuts_ma.Via5: not a layer of gapass/cells/draw.py LAYERS (misspelled"),
 ])
 def test_bad_spec_is_refused(tmp_path, monkeypatch, change, expect):
     path = spec_with(tmp_path, monkeypatch, change)

@@ -206,10 +206,15 @@ def mos(ly, kind, w, l, ng, nets, name="", ext=EXT, supply_w=0.5, tie=False):
     device and take drops `supply_w` wide), b in the tap's middle.
     tie=True draws a tied-off device (a dummy, cells/dummy.py): every S/D strip runs down into the
     rail and up into the gate strip, so drain, gate, source and body are the one net nets[3]; no
-    drain strap, and one pin, the rail's."""
+    drain strap, and one pin, the rail's. tie="gate" draws the other dummy: the gate strip joined
+    to the rail (the body's net) by a Metal1 bar left of the device, and every S/D strip on the
+    Metal2 strap (drain and source one net, nets[0]): the device is off and LVS keeps it (the
+    kit's extraction drops a device whose four terminals are one net)."""
     d, g, s, b = nets
-    if tie and len(set(nets)) != 1:
+    if tie is True and len(set(nets)) != 1:
         raise ValueError(f"a tied-off {kind} has one net on all four terminals, not {nets}")
+    if tie == "gate" and (d != s or g != b or d == g):
+        raise ValueError(f"a gate-tied {kind} dummy has drain = source and gate = body, not {nets}")
     cell = ly.create_cell(f"{kind}_{name}" if name else kind)
     pc = pcell(ly, kind, w=si(w), l=si(l), ng=ng, m=1)
     cell.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
@@ -229,18 +234,23 @@ def mos(ly, kind, w, l, ng, nets, name="", ext=EXT, supply_w=0.5, tie=False):
     box(cell, "GatPoly", Rect(gx1, wf + GATE_EXT - 0.01, gx2, wf + GATE_EXT + 0.50))
     cut_array(cell, "Cont", Rect(gx1 + 0.07, wf + 0.35, gx2 - 0.07, wf + 0.51), CONT, CONT_SP)
     gstrip = box(cell, "Metal1", Rect(gx1 - 0.05, wf + RAIL_GAP, gx2 + 0.05, wf + 0.59))
-    if tie:
+    if tie is True:
         gstrip = box(cell, "Metal1", Rect(min(gstrip.x1, strips[0][0]), gstrip.y1,
                                           max(gstrip.x2, strips[-1][1]), gstrip.y2))
+    elif tie == "gate":
+        # gate strip left past the device and down to the rail, 0.27 clear of the first strip
+        box(cell, "Metal1", Rect(strips[0][0] - 0.57, gstrip.y1, gstrip.x2, gstrip.y2))
+        box(cell, "Metal1", Rect(strips[0][0] - 0.57, -RAIL_GAP - RAIL_H, strips[0][0] - 0.27, gstrip.y2))
+        ext = max(ext, 0.57 - strips[0][0])
 
     # Source rail: the even strips run down into it; it runs `ext` past the left edge for the pin.
     rail = box(cell, "Metal1", Rect(-ext, -RAIL_GAP - RAIL_H, X, -RAIL_GAP))
     for i, (x1, x2) in enumerate(strips):
-        if tie:
+        if tie is True:
             box(cell, "Metal1", Rect(x1, -RAIL_GAP - 0.01, x2, wf + RAIL_GAP + 0.01))
-        elif i % 2 == 0:
+        elif i % 2 == 0 and not tie:
             box(cell, "Metal1", Rect(x1, -RAIL_GAP - 0.01, x2, 0.0))
-    if tie:
+    if tie is True:
         _tap(cell, kind, Rect(0.0, TAP_ACT_TOP - 0.36, X, TAP_ACT_TOP))
         nwell = []
         if kind == "pmos":
@@ -251,14 +261,22 @@ def mos(ly, kind, w, l, ng, nets, name="", ext=EXT, supply_w=0.5, tie=False):
     m = min(0.5, wf / 4)
     h = max(wf - 2 * m, VIA + 2 * VIA_MARGIN)     # a narrow finger still holds one Via1
     sy1, sy2 = wf / 2 - h / 2, wf / 2 + h / 2
-    strap = box(cell, "Metal2", Rect(strips[1][0] - 0.1, sy1, X + ext, sy2))
+    strap = box(cell, "Metal2", Rect((strips[0][0] if tie else strips[1][0]) - 0.1, sy1,
+                                     X + (0.0 if tie else ext), sy2))
     for i, (x1, x2) in enumerate(strips):
-        if i % 2 == 1:
+        if i % 2 == 1 or tie:
             c = (x1 + x2) / 2
             box(cell, "Metal1", Rect(c - 0.13, sy1, c + 0.13, sy2))    # 0.035 side enclosure
             cut_array(cell, "Via1", Rect(c - VIA / 2, sy1 + VIA_MARGIN, c + VIA / 2, sy2 - VIA_MARGIN),
                       VIA, VIA_SP)
 
+    if tie:
+        _tap(cell, kind, Rect(0.0, TAP_ACT_TOP - 0.36, X, TAP_ACT_TOP))
+        nwell = []
+        if kind == "pmos":
+            nwell.append(box(cell, "NWell", Rect(-0.31, TAP_ACT_TOP - 0.36 - 0.31, X + 0.31, wf + 0.31)))
+        return Block(cell, [Pin(b, -ext + supply_w / 2, "Metal1", rail, supply_w),
+                            Pin(d, strap.cx, "Metal2", strap, supply_w)], nwell)
     pins = [Pin(g, gstrip.cx, "Metal1", gstrip),
             Pin(d, X + ext - supply_w / 2, "Metal2", strap, supply_w),
             Pin(s, -ext + supply_w / 2, "Metal1", rail, supply_w)]

@@ -1,17 +1,39 @@
-"""R+C extraction with Magic, flattened, into an ngspice netlist that the same benches run on.
+"""R+C extraction with Magic, flattened, into an ngspice netlist that the same benches run on; it
+keeps the coupling capacitance.
+
+Why two extractions joined: Magic's resistance path (`extresist`, then `ext2spice extresist on`)
+adds each coupling capacitor to both nets' capacitance to substrate (resis/ResReadExt.c; upstream
+Magic issue 550), so its netlist keeps few net-to-net capacitors (17 of about 150 on dll-2mA; the
+pass gates' 15 fF to VOUT became capacitance to ground). One Magic run therefore writes
+  (a) the capacitance-only extraction (`extract all`, `ext2spice`, cthresh 0, no extresist): the
+      reference, written in stable form as <top>.conly.spice, and
+  (b) the extresist netlist (`extract do resistance`, `extresist`, `ext2spice extresist on`),
+and gapass.pexjoin keeps (b)'s devices and resistors, drops (b)'s capacitors and puts each of
+(a)'s capacitors on nodes of its nets in (b)'s network (pexjoin's docstring says where and why).
+Not KLayout-PEX: it needs a Python 3.12 venv of its own and its Magic engine a newer Magic; its
+2.5D engine would be a second extractor to keep in step with LVS and Magic's device extraction.
+The join checks itself: every node of (b) belongs to a net of (a), no resistor joins two nets, and
+(b)'s devices sit on the same nets as (a)'s.
+
+Stable bytes: Magic's element order, the direction of its coupling capacitors and the last digit
+of extresist's node capacitance change from run to run (with the environment, even without address
+randomisation). Resistor values, node names and coordinates, and (a)'s capacitances do not, and the
+output is built from those only, sorted, so two extractions of one GDS give the same bytes.
 
 Flattened because hierarchical extraction names subcircuits after the PCells (rhigh, ...) and
 ngspice then fails on redefined .subckt. Magic writes .ext/.sim/.nodes into its working folder, so
-it runs in a folder of its own under outdir, emptied at the start of every run; the netlist is
-written there and moved to outdir only once checked, so a failed or stopped run leaves none."""
+it runs in a folder of its own under outdir, emptied at the start of every run; the netlists are
+written there and moved to outdir only once joined and checked, the joined one last, so a failed or
+stopped run leaves none (an earlier run's are deleted first)."""
 import argparse
-import os
-import re
 import sys
 from pathlib import Path
 
 from . import procs
 from .kit import find_kit
+from .pexjoin import JoinError, canonical, ext_coords, join
+
+PINS = ("VIN", "VOUT", "VREF", "VSS")
 
 SCRIPT = """\
 gds read {gds}
@@ -23,16 +45,18 @@ cellname delete {top}
 cellname rename {top}_flat {top}
 select top cell
 port makeall
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {conly}
 extract do resistance
 extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
 extresist all
-ext2spice lvs
-ext2spice cthresh 0
 ext2spice extresist on
-ext2spice -o {out}
+ext2spice -o {rc}
 quit -noprompt
 """
 
@@ -41,34 +65,60 @@ class PexError(RuntimeError):
     pass
 
 
-def extract(gds, top, outdir):
-    kit = find_kit()
+def outputs(top, outdir):
+    """(joined netlist, C-only netlist) paths that extract() writes."""
     outdir = Path(outdir).resolve()
-    final = outdir / f"{top}.pex.spice"
-    final.unlink(missing_ok=True)      # an earlier run's netlist must not outlive a failed run
-    run = procs.fresh_dir(outdir / "magic", "pex.tcl", [gds])
-    out = run / final.name
-    (run / "pex.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top, out=out))
-    rc, so, se = procs.run(["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc, "pex.tcl"],
-                           cwd=run, env=kit.env(), text=True)
+    return outdir / f"{top}.pex.spice", outdir / f"{top}.conly.spice"
+
+
+def _check_pins(text, top, what):
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == top.lower():
+            missing = [p for p in PINS if p not in t[2:]]
+            if missing:
+                raise PexError(f"{what}: extracted subckt lacks pins {missing} (has {t[2:]})")
+            return
+    raise PexError(f"{what} has no .subckt {top}")
+
+
+def extract(gds, top, outdir):
+    """Extract gds into <outdir>/<top>.pex.spice (R network with coupling capacitance) and
+    <outdir>/<top>.conly.spice (capacitance only); returns the first."""
+    kit = find_kit()
+    final, conly_final = outputs(top, outdir)
+    for f in (final, conly_final):
+        f.unlink(missing_ok=True)      # an earlier run's netlists must not outlive a failed run
+    run = procs.fresh_dir(final.parent / "magic", "pex.tcl", [gds])
+    conly, rc = run / f"{top}.conly.raw.spice", run / f"{top}.rc.raw.spice"
+    (run / "pex.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top, conly=conly, rc=rc))
+    rcode, so, se = procs.run(["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc, "pex.tcl"],
+                              cwd=run, env=kit.env(), text=True)
     (run / "magic.out").write_text(so + se)
-    if rc != 0 or not out.exists():
+    ext, res_ext = run / f"{top}.ext", run / f"{top}.res.ext"
+    if rcode != 0 or not all(p.exists() for p in (conly, rc, ext, res_ext)):
         raise PexError(f"magic extraction of {gds} failed; see {run / 'magic.out'}")
-    text = out.read_text()
-    m = re.search(rf"^\.subckt[ \t]+{re.escape(top)}\b([^\n]*)$", text, re.M | re.I)
-    if not m:
-        raise PexError(f"{out} has no .subckt {top}")
-    pins = m.group(1).split()
-    missing = [p for p in ("VIN", "VOUT", "VREF", "VSS") if p not in pins]
-    if missing:
-        raise PexError(f"{out}: extracted subckt lacks pins {missing} (has {pins})")
-    os.replace(out, final)
+    conly_text, rc_text = conly.read_text(), rc.read_text()
+    _check_pins(rc_text, top, rc)
+    coords, substrate = ext_coords(ext.read_text(), res_ext.read_text())
+    try:
+        ref = canonical(conly_text, top)
+        joined = join(conly_text, rc_text, top, coords, substrate)
+    except JoinError as e:
+        raise PexError(f"joining {conly.name} and {rc.name}: {e}") from None
+    _check_pins(joined, top, "the joined netlist")
+    try:
+        procs.write_whole(conly_final, ref)
+        procs.write_whole(final, joined)
+    except BaseException:
+        conly_final.unlink(missing_ok=True)
+        raise
     return final
 
 
 def main(argv=None):
     procs.stop_on_signals()
-    ap = argparse.ArgumentParser(description="Magic R+C extraction (flattened)")
+    ap = argparse.ArgumentParser(description="Magic R+C extraction (flattened) keeping coupling capacitance")
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--outdir", required=True)

@@ -15,7 +15,8 @@ Needs on PATH: ngspice 45, KLayout 0.30, Magic 8.3, Netgen 1.5, python3.11; the 
 `make SIZE=...` picks another size once it has design parameters. CI is `bash .ci/run`.
 
 After `make`, `build/dll-2mA/` holds the GDS, the schematic netlist used for LVS (`.cdl`) and for the
-benches (`.spice`), the extracted netlist (`.pex.spice`), the DRC and LVS reports, every figure in
+benches (`.spice`), the extracted netlist (`.pex.spice`; its capacitance-only reference
+`.conly.spice`), the DRC and LVS reports, every figure in
 `figures.json` (CI corners) and `mc_ci_*.json` (CI Monte Carlo), and the spec table in `check.txt` /
 `check.json`. `make` with nothing left to do prints that table again.
 
@@ -31,7 +32,8 @@ feed-forward cap across the top of the divider and a PSRR feed-forward cap on th
 
 Flow (`Makefile`): schematic netlist (ngspice and CDL) -> layout (`gapass/layout.py`, KLayout
 Python over the kit's PCells) -> DRC (kit's full deck, density off) -> LVS (kit's deck, pins and
-W/L) -> Magic R+C extraction (`gapass/pex.py`) -> benches (`gapass/bench.py`, decks in
+W/L) -> Magic R+C extraction with coupling capacitance (`gapass/pex.py`: extresist's resistor
+network joined with the capacitance-only extraction's capacitors, `gapass/pexjoin.py`) -> benches (`gapass/bench.py`, decks in
 `gapass/benches/`, run by `gapass/runner.py`) on the schematic and the extracted netlist at the CI
 corners of `spec.yaml` -> CI Monte Carlo (`gapass/mc.py`) -> spec check (`gapass/check.py`). Each
 step stops `make` on a miss. Dropout is defined in `spec.yaml` (words) and

@@ -44,6 +44,7 @@ from .cells import draw
 from .cells.draw import Rect, box, via_array, um
 from .cells.ea import ErrorAmp
 from .cells.bias import Bias
+from .cells.divider import Divider
 from .cells.divider_segment import DividerSegment
 from .cells.cap_unit import CapUnit
 from .design import SpecError
@@ -68,7 +69,6 @@ TRUNK_EXT = 0.3      # a trunk runs this far past its outermost drops
 CLEAR = 1.0          # from the row outline to the first trunk, and from the last trunk to a satellite
 BLOCK_GAP = 3.0      # between blocks in the row, and between satellites
 SAT_STEP = 2.0       # x positions tried for a side's satellites
-DIV_SPACE = 1.1      # between divider segment outlines (implant/SalBlock/EXTBlock spaces)
 RISER_PITCH = 1.0    # riser columns left of the row
 WELL_MERGE = 3.0     # NWells closer than this merge (NMOS/resistors keep >= 2.5 + their width)
 M3_SPACE = 0.24      # M3.e: drops wider than 0.39 um
@@ -263,22 +263,6 @@ def _pin_pad(top, pin):
     return reg
 
 
-def _divider_block(ly, p, div, schematic, fault):
-    """The divider's segments as a serpentine; pins only on the nets that leave it."""
-    seg = DividerSegment(p["divider"]["segment"])
-    long_one = div[min(1, len(div) - 1)].name if fault == "divider_long" else None
-    dcell = ly.create_cell("divider")
-    segs = []
-    for d in div:
-        sub, lo, hi = seg.layout(ly, d.name, *d.nets, stretch=1.2 if d.name == long_one else 1.0)
-        segs.append((sub, lo, hi, d.nets[0], d.nets[1]))
-    pitch = max(s[0].dbbox().width() for s in segs) + DIV_SPACE
-    pads = draw.serpentine(dcell, segs, pitch)
-    outside = {n for d in schematic if d.role != "divider" for n in d.nets} | set(PINS)
-    dpins = [draw.Pin(n, r[0].cx, "Metal1", r[0]) for n, r in pads.items() if n in outside]
-    return draw.Block(dcell, dpins, devices=div)
-
-
 def _label(top, net, r, layer):
     """A port: pin box and text on `layer` over r."""
     ly = top.layout()
@@ -310,9 +294,12 @@ def build(size, fault=None):
     sats = {"top": [CapUnit({"w": d.w, "l": d.l}).layout(ly, d.name, *d.nets, d.role)
                     for d in schematic if d.kind == "cmim"],
             "bot": [pa.block]}
+    # The divider: its own cell (common-centroid row, end dummies, chain wired inside). Fault hook
+    # divider_long: one segment drawn 20 % long.
     div = role("divider")
     if div:
-        sats["bot"].append(_divider_block(ly, p, div, schematic, fault))
+        stretch = {div[min(1, len(div) - 1)].name: 1.2} if fault == "divider_long" else None
+        sats["bot"].append(Divider(p["divider"]).layout(ly, stretch=stretch))
 
     order, sat_x = _plan(row_blocks, sats, draw.NET_WEIGHT)
     row = _Row(top)
@@ -419,7 +406,7 @@ def build(size, fault=None):
             top.insert(db.CellInstArray(blk.cell.cell_index(), db.Trans(db.Point(um(dx), um(dy)))))
             sat_pins += [(side, q.moved(dx, dy)) for q in blk.pins]
             offsets[id(blk)] = (dx, dy)
-            if div and blk.devices is div:
+            if div and blk.devices == div:
                 # The divider's VSS tap is where VSS is labelled: the regulation point's ground.
                 sense.update({q.net: q.x + dx for q in blk.pins if q.net == "VSS"})
 

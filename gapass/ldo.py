@@ -6,6 +6,7 @@ from .cells.ea import ErrorAmp
 from .cells.bias import Bias
 from .cells.divider_segment import DividerSegment
 from .cells.cap_unit import CapUnit
+from .cells.divider import Divider
 from .layout_check import Limits
 from .design import load_design, load_spec
 from .netlist import subckt
@@ -25,12 +26,8 @@ class Ldo:
         devs += self.pass_array().devices("VOUT", "gate", "VIN", "VIN")
         devs += ErrorAmp(p["ea"]).devices("VIN", "VSS", "fb", "VREF", "gate", "nbias", "pbias")
         devs += Bias(p["bias"]).devices("VIN", "VSS", "VOUT", "nbias", "pbias")
-        seg = DividerSegment(p["divider"]["segment"])
-        nt, nb = int(p["divider"]["n_top"]), int(p["divider"]["n_bottom"])
-        chain = ["VOUT"] + [f"div_t{k}" for k in range(1, nt)] + ["fb"] + [f"div_b{k}" for k in range(1, nb)] + ["VSS"]
-        for k in range(nt + nb):
-            name = f"DT{k + 1}" if k < nt else f"DB{k - nt + 1}"
-            devs += seg.devices(name, chain[k], chain[k + 1], "VSS")
+        # The divider's chain (DT*, fb, DB*) and its two end dummies (cells/divider.py).
+        devs += Divider(p["divider"]).devices()
         devs += CapUnit(p["cout"]).devices("CO", "VOUT", "VSS", "cout")
         # Miller compensation: Rz (a straight rhigh segment) in series with Cc, from the gate;
         # Rz moves Cc's right-half-plane zero into the left half plane, near crossover.

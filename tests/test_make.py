@@ -178,16 +178,17 @@ NOTHING_TO_DO = "test_make_with_nothing_to_do_prints_the_last_table"
 
 
 def spec_miss_design(path):
-    """design.yaml with one divider segment more at the bottom: VOUT = VREF (1 + 3/4) = 0.79 V, far
+    """design.yaml with one divider segment more at the bottom: VOUT = VREF (1 + 4/5) = 0.81 V, far
     outside 0.9 V +-2 %. Schematic and layout come from the same parameters, so DRC and LVS stay
-    clean and only the spec check can catch it. (One more at the top, n_top 4, would ask for 1.05 V,
-    more than VIN 1.08 V at the low-VIN corners can deliver: there the loop-gain deck finds no
-    crossover and the load-step deck no settled VOUT, and make stops at the bench step, before any
-    layout and before the spec check.)"""
+    clean and only the spec check can catch it (4 + 5 is an odd row: the divider cell takes its VSS
+    pin up a riser, so the flow also draws that case). (One more at the top asks for a VOUT near
+    VIN 1.08 V at the low-VIN corners: at 3 + 3, n_top 4 asked for 1.05 V, the loop-gain deck found
+    no crossover and the load-step deck no settled VOUT, and make stopped at the bench step, before
+    any layout and before the spec check.)"""
     data = yaml.safe_load((ROOT / "design.yaml").read_text())
     div = data[SIZE]["divider"]
-    assert (div["n_top"], div["n_bottom"]) == (3, 3), div      # the fault below assumes this design
-    div["n_bottom"] = 4
+    assert (div["n_top"], div["n_bottom"]) == (4, 4), div      # the fault below assumes this design
+    div["n_bottom"] = 5
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     return path
 
@@ -227,7 +228,7 @@ def test_make_check_stops_on_a_spec_miss(flows):
     assert f"make: the spec check failed (table: {b}/check.txt)" in out, out
     assert "spec check FAILED:" in out, out
     assert re.search(r"^  binding row vout misses at \d+ corner", out, re.M), out
-    assert re.search(r"^vout +vout_noload +typical +schematic +0\.7\d+ .* miss$", out, re.M), out
+    assert re.search(r"^vout +vout_noload +typical +schematic +0\.8[01]\d* .* miss$", out, re.M), out
     assert not (b / "check.json").exists()      # deleted on error: the next make runs the check again
 
 

@@ -13,8 +13,8 @@ class DividerSegment:
         return [Device(name, "rhigh", (a, b, sub), self.w, self.l, role="divider")]
 
     def layout(self, ly, name, a, b, sub, stretch=1.0):
-        """The segment's rhigh. Returns (cell, bottom pad, top pad); the tiler joins segments
-        with draw.serpentine. stretch != 1 draws the body that much longer than devices() says
+        """The segment's rhigh. Returns (cell, bottom pad, top pad); cells/divider.py places and
+        wires the segments. stretch != 1 draws the body that much longer than devices() says
         (a fault hook: the schematic keeps its length)."""
         (dev,) = self.devices(name, a, b, sub)
         return draw.rhigh(ly, dev.w, dev.l * stretch, name=dev.name.lower())

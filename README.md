@@ -27,7 +27,8 @@ The dll-2mA regulator (`gapass/ldo.py`, from the leaf cells in `gapass/cells/`, 
 cascoded pull-down and a PMOS cascode on the x side's mirror output, biased by two diodes below
 VIN, so that no EA current moves with VIN (full-swing drive of the pass gate); a threshold-referenced bias (I ~ Vgs/Rs,
 flat over temperature, where a beta multiplier rose 1.7-2.5x at 125 C) with start-up and its own
-compensation cap; an rhigh divider of identical straight segments; cap_cmim output cap, Rz-Cc Miller compensation, a
+compensation cap; an rhigh divider of identical straight segments in one common-centroid row with a dummy
+at each end; cap_cmim output cap, Rz-Cc Miller compensation, a
 feed-forward cap across the top of the divider and a PSRR feed-forward cap on the EA mirror node.
 
 Flow (`Makefile`): schematic netlist (ngspice and CDL) -> layout (`gapass/layout.py`, KLayout

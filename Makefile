@@ -61,7 +61,7 @@ $(B)/$(TOP).spice $(B)/$(TOP).cdl: $(SRC) | validate venv
 
 layout: $(B)/$(TOP).gds
 $(B)/$(TOP).gds: $(SRC) | validate venv
-	$(PY) -m gapass.layout --size $(SIZE) --out $@ $(if $(FAULT),--fault $(FAULT))
+	$(PY) -m gapass.layout --size $(SIZE) --out $@ $(if $(FAULT),--fault $(FAULT),--report $(REPORT)/layout.yaml)
 
 # Layout checks on the GDS (gapass/layout_check.py): the guard rings around the EA and bias and the
 # dummy ring around the pass array; every strap and cut array of the load path within the kit's

@@ -72,6 +72,12 @@ SAT_STEP = 2.0       # x positions tried for a side's satellites
 RISER_PITCH = 1.0    # riser columns left of the row
 WELL_MERGE = 3.0     # NWells closer than this merge (NMOS/resistors keep >= 2.5 + their width)
 M3_SPACE = 0.24      # M3.e: drops wider than 0.39 um
+# The loop's input, the EA's high-impedance nodes and the two nodes that swing most (the pass gate
+# and the Miller node): a track of their own, QUIET_GAP from the next. Measured with the coupling
+# kept: the gate trunk 0.3 um beside fb coupled 20 fF into it (a path around the EA; damping at ff,
+# -40 C fell to 0.48), and 9 fF into nbias, the tail's bias.
+SENSITIVE = {"fb", "ea_x", "ea_z", "ea_m", "gate", "cc_top"}
+QUIET_GAP = 2.0
 FAULT_SHIFT = 0.10   # metal_spacing: trunk moved this much towards its neighbour (gap 0.3 -> 0.2)
 PORT_LAYER = {"Metal2": ((10, 2), (10, 25)), "Metal4": ((50, 2), (50, 25))}   # pin box, text
 
@@ -210,7 +216,7 @@ def _pack(spans, widths):
     for net in sorted((n for n in spans if n not in PINS), key=lambda n: (spans[n][0], n)):
         x1, x2 = spans[net]
         for k, end in enumerate(ends):
-            if end + END_GAP <= x1:
+            if end + END_GAP <= x1 and not SENSITIVE & {net, *tracks[k]}:
                 tracks[k].append(net)
                 ends[k] = x2
                 break
@@ -223,16 +229,20 @@ def _pack(spans, widths):
 
 
 def _stack(tracks, widths, y_start, upward):
-    """{net: (y1, y2)} of the trunks, tracks stacked away from the row from y_start."""
-    out, y, prev_w = {}, y_start, None
+    """{net: (y1, y2)} of the trunks, tracks stacked away from the row from y_start; a track with
+    a sensitive net keeps QUIET_GAP from its neighbours."""
+    out, y, prev = {}, y_start, None
     for tr in tracks:
         w = max(widths[n] for n in tr)
-        if prev_w is not None:
-            y += (WIDE_GAP if max(w, prev_w) >= PORT_W else TRUNK_GAP) * (1 if upward else -1)
+        if prev is not None:
+            pw, ptr = prev
+            gap = QUIET_GAP if SENSITIVE & set(tr + ptr) else \
+                WIDE_GAP if max(w, pw) >= PORT_W else TRUNK_GAP
+            y += gap * (1 if upward else -1)
         for n in tr:
             out[n] = (y, y + widths[n]) if upward else (y - widths[n], y)
         y = y + w if upward else y - w
-        prev_w = w
+        prev = (w, tr)
     return out, y
 
 
@@ -287,7 +297,10 @@ def build(size, fault=None):
                   (ErrorAmp(p["ea"]).layout(ly, role("ea")), True)]
     for d in schematic:
         if d.kind == "rhigh" and d.role not in ("divider", "bias", "ea"):
-            row_blocks.append((DividerSegment({"w": d.w, "l": d.l}).block(ly, d), False))
+            # lying down: both its pads free above and below, so each end may go either way (Rz
+            # joins the gate to Cc above: upright, its lower pad could only go down, and the
+            # Miller node would run through both channels)
+            row_blocks.append((draw.rhigh_block(ly, d, horizontal=True), True))
 
     # Satellites: the cap units above; the pass array and the divider below.
     pa = ldo.pass_array().layout(ly, "VOUT", "gate", "VIN", "VIN", fault=fault)
@@ -500,7 +513,11 @@ def build(size, fault=None):
         r = Rect(*e["rect"]).moved(pdx, pdy)
         return dict(e, rect=[round(v, 4) for v in (r.x1, r.y1, r.x2, r.y2)])
     straps = {kind: [moved(e) for e in items] for kind, items in pa.straps.items()}
-    return ly, top, straps
+    blocks = {}
+    for inst in top.each_inst():
+        bb = inst.dbbox()
+        blocks[ly.cell(inst.cell_index).name] = tuple(round(v, 2) for v in (bb.left, bb.bottom, bb.width(), bb.height()))
+    return ly, top, straps, blocks
 
 
 def build_gds(size, out_path, fault=None):
@@ -508,7 +525,7 @@ def build_gds(size, out_path, fault=None):
     same inputs give the same bytes), and beside it <stem>.straps.json: the load path's straps and
     cut arrays with their currents at Imax, for the strap check. Returns the top cell's size in
     um (width, height)."""
-    ly, top, straps = build(size, fault)
+    ly, top, straps, blocks = build(size, fault)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     side = straps_path(out_path)
@@ -521,7 +538,16 @@ def build_gds(size, out_path, fault=None):
     rec = {"size": size, "imax_mA": load_spec()["sizes"][size]["imax"] * 1e3, **straps}
     side.write_text(json.dumps(rec, indent=1) + "\n")
     bb = top.dbbox()
-    return round(bb.width(), 3), round(bb.height(), 3)
+    return round(bb.width(), 3), round(bb.height(), 3), blocks
+
+
+def report(size, w, h, blocks):
+    """The layout's figures for reports/<size>/layout.yaml (area is a stretch row of the brief)."""
+    lines = [f"# {size}: the layout's outline and blocks (written by `make layout`; um)",
+             f"size: {size}", f"width: {w}", f"height: {h}", f"area_um2: {round(w * h, 1)}",
+             f"aspect: {round(max(w, h) / min(w, h), 3)}", "blocks:"]
+    lines += [f"  {name}: {{x: {x}, y: {y}, w: {bw}, h: {bh}}}" for name, (x, y, bw, bh) in sorted(blocks.items())]
+    return "\n".join(lines) + "\n"
 
 
 def straps_path(gds):
@@ -534,9 +560,13 @@ def main(argv=None):
     ap.add_argument("--size", default="dll-2mA")
     ap.add_argument("--out", required=True)
     ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--report", help="write the outline and blocks here (YAML)")
     a = ap.parse_args(argv)
     try:
-        w, h = build_gds(a.size, a.out, a.fault)
+        w, h, blocks = build_gds(a.size, a.out, a.fault)
+        if a.report:
+            Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+            Path(a.report).write_text(report(a.size, w, h, blocks))
     except (SpecError, KitError) as e:     # a bad spec/design file or no kit: its one line, no traceback
         print(e, file=sys.stderr)
         return 1

@@ -108,8 +108,15 @@ def _nets_of_subckt(sub):
     return nets
 
 
+# Junction area and perimeter: Magic gives a net's whole S/D diffusion to one of the devices on it,
+# and which one may differ between the two extractions (seen on the pass array's dummies, which
+# share VOUT); the devices are the same, so the comparison leaves these out.
+_SHARED_PARAMS = ("as=", "ad=", "ps=", "pd=")
+
+
 def _device_key(e, mapping):
-    return (e.model, tuple(mapping(n) for n in e.nodes), tuple(sorted(e.toks[1 + len(e.node_idx) + 1:])))
+    params = sorted(t for t in e.toks[1 + len(e.node_idx) + 1:] if not t.lower().startswith(_SHARED_PARAMS))
+    return (e.model, tuple(mapping(n) for n in e.nodes), tuple(params))
 
 
 def join(conly_text, rc_text, top, coords, substrate):

@@ -85,3 +85,12 @@ def test_layout_is_no_worse_than_2_to_1_and_its_checks_passed():
     bb = ly.top_cell().dbbox()
     assert max(bb.width(), bb.height()) / min(bb.width(), bb.height()) <= 2.0, (bb.width(), bb.height())
     assert (B / "layout_check.ok").exists()
+
+
+def test_committed_layout_report_is_this_layout():
+    """reports/<size>/layout.yaml (outline, area, aspect, blocks) is what the layout gives now."""
+    from gapass import layout
+    ly, top, _straps, blocks = layout.build(SIZE)
+    bb = top.dbbox()
+    want = layout.report(SIZE, round(bb.width(), 3), round(bb.height(), 3), blocks)
+    assert (ROOT / "reports" / SIZE / "layout.yaml").read_text() == want

@@ -410,8 +410,8 @@ def rhigh_block(ly, dev, horizontal=True):
 # VOUT ~0.013 deg/fF but on a trunk 4 um wide. Weights: deg/fF times fF per um of trunk, ea_x = 3.
 # ea_m (EA5's drain, EA5C's source) is a pole of the x path like ea_x (EA5C's 1/gm, ~30 kOhm): 3;
 # ea_cb and ea_c1 are EA5C's bias (the diode stack), quiet like the other bias lines.
-NET_WEIGHT = {"ea_z": 9.0, "ea_x": 3.0, "ea_m": 3.0, "ea_zb": 2.5, "ea_cb": 0.3, "ea_c1": 0.3, "fb": 1.5, "gate": 0.8, "VOUT": 0.8,
-              "cc_top": 0.3, "ea_y": 0.3, "ea_tail": 0.3, "ea_oc": 0.3, "ea_zc": 0.3, "nbias": 0.3,
+NET_WEIGHT = {"ea_z": 9.0, "ea_x": 3.0, "ea_m": 3.0, "ea_zb": 2.5, "ea_cb": 0.3, "ea_c1": 0.3, "fb": 3.0, "gate": 1.5, "VOUT": 0.8,
+              "cc_top": 3.0, "ea_y": 0.3, "ea_tail": 0.3, "ea_oc": 0.3, "ea_zc": 0.3, "nbias": 0.3,
               "pbias": 0.3, "bias_s": 0.3, "VREF": 0.3, "VIN": 0.2, "VSS": 0.1}
 
 

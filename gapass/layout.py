@@ -473,9 +473,9 @@ def build(size, fault=None):
         drop(net, x, 0.25, b1, t2, ["top", "bot"])
     _check_drops(drops)
 
-    # Trunks. Fault hook metal_spacing: one narrow trunk moved towards the next track out (an
-    # overlapping narrow trunk 0.3 um away): 0.2 um apart, under M2.b 0.21; its vias keep
-    # 0.055 um of Metal2 around them, so the nets stay as they were.
+    # Trunks. Fault hook metal_spacing: one signal trunk moved towards the next track out (an
+    # overlapping signal trunk TRUNK_GAP away, neither sensitive nor a port): 0.2 um apart, under
+    # M4.b 0.21; its vias may lose their enclosure too, the nets stay as they were.
     shift = {}
     if fault == "metal_spacing":
         cands = []
@@ -485,7 +485,8 @@ def build(size, fault=None):
                     for b in tracks[k + 1]:
                         (a1, a2), (b1, b2) = spans[ch][a], spans[ch][b]
                         if widths[a] <= 1 and widths[b] <= 1 and widths[a] == widths[b] \
-                                and _trunk_metal(a) == _trunk_metal(b) and a1 < b2 and b1 < a2:
+                                and _trunk_metal(a) == _trunk_metal(b) and a1 < b2 and b1 < a2 \
+                                and not (SENSITIVE | set(PINS)) & {*tracks[k], *tracks[k + 1]}:
                             cands.append((a != "fb", ch, a, sign))
         if not cands:
             raise RuntimeError("metal_spacing: no two neighbouring narrow trunks on one metal overlap")

@@ -42,6 +42,41 @@ step stops `make` on a miss. Dropout is defined in `spec.yaml` (words) and
 
 Every package named in the brief is served; none is replaced.
 
+## Layout
+
+`gapass/layout.py` tiles the leaf cells (`gapass/cells/`, one file each, each giving its netlist
+and its layout from the same parameters: pass unit and pass array, EA, bias, divider segment and
+divider, cap unit, dummy, guard ring) and routes them; `reports/<size>/layout.yaml` holds the
+outline, area (the brief's stretch row), aspect and every block's place.
+
+    [cap units]                       MIM caps, pins down
+    ----- top channel -----
+    [bias][EA][Rz]                    the row, in its guard rings
+    ----- bottom channel -----
+    [pass array][divider]             pins up
+
+- Pass array (`cells/pass_array.py`): the N units in a near-square grid (a full grid of one device
+  is common-centroid), a ring of tied-off dummies around it (gate and body on VIN, drain = source
+  on VOUT: the kit's LVS drops a device whose four terminals are one net), VOUT and VIN straps
+  (Metal3) per column and buses (Metal4) sized from Imax at the kit's current density derated to
+  125 C (`spec.yaml: current_density`, Black's equation), and the VIN and VOUT ports on the buses.
+  The divider senses VOUT at the port by a Metal5 line that carries no load current (Kelvin).
+- Divider (`cells/divider.py`): 4 + 4 segments in the order T B B T B T T B (both centroids at the
+  centre, and equal second moments), a dummy at each end, the chain wired inside the cell.
+- EA and bias: see their cells' docstrings for the matched groups, dummies and guard rings.
+- Satellites drop on Metal5 over the row's Metal3 drops; the pin-to-trunk drops and the trunks are
+  the router's. The loop's input, the EA's high-impedance nodes, the gate and the Miller node run on
+  trunks of their own, 2 um from the next.
+- `make layout-check` (`gapass/layout_check.py`, on the GDS): the substrate and n-well guard rings
+  closed around every EA and bias gate, the dummy ring closed around the working pass units and
+  their centroid at the array's centre; every strap and cut array of the load path (the layout
+  writes them with their current beside the GDS) within the derated limit. Planted faults
+  (`FAULT=dummy_gap`, `narrow_strap`, and the ring faults) make it fail; `make` runs it before
+  extraction.
+- Extraction (`gapass/pex.py`, `gapass/pexjoin.py`): Magic's extresist resistor network joined with
+  its capacitance-only extraction's capacitors, so coupling capacitance is kept (extresist alone
+  moved most of it to substrate); the netlist is written in a stable order.
+
 ## The whole condition set
 
     make corners   # every DC/AC bench at all 405 corners of spec.yaml's table, both views

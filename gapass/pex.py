@@ -15,18 +15,29 @@ Not KLayout-PEX: it needs a Python 3.12 venv of its own and its Magic engine a n
 The join checks itself: every node of (b) belongs to a net of (a), no resistor joins two nets, and
 (b)'s devices sit on the same nets as (a)'s.
 
-Stable bytes: Magic's element order, the direction of its coupling capacitors and the last digit
-of extresist's node capacitance change from run to run (with the environment, even without address
-randomisation). Resistor values, node names and coordinates, and (a)'s capacitances do not, and the
-output is built from those only, sorted, so two extractions of one GDS give the same bytes.
+Stable bytes, two measures. (1) gapass.pexjoin writes a canonical form: sub-nodes renamed from
+coordinates and network structure, elements sorted by content and renumbered (its docstring).
+That removes Magic's numbering, element order and capacitor direction, which change from run to
+run. (2) It cannot remove what extresist computes differently: on a diffusion shared by several
+devices (dll-2mA: nets a_13552_0 and a_19756_0) it puts a terminal node at one device's end or
+another's, with resistor values a few 1e-4 apart, following the order of pointer-keyed tables,
+i.e. heap addresses. So Magic runs in a process whose layout does not depend on the caller
+(_run_magic): no address randomisation (`setarch -R`, where the host allows it: Docker's default
+seccomp profile does not), a fresh working folder of fixed length, the GDS under a fixed name, a
+fixed environment. With both, two extractions of one GDS give the same bytes; without (1), the
+netlist would still follow Magic's numbering wherever (2) is not available.
 
 Flattened because hierarchical extraction names subcircuits after the PCells (rhigh, ...) and
-ngspice then fails on redefined .subckt. Magic writes .ext/.sim/.nodes into its working folder, so
-it runs in a folder of its own under outdir, emptied at the start of every run; the netlists are
-written there and moved to outdir only once joined and checked, the joined one last, so a failed or
+ngspice then fails on redefined .subckt. Magic writes .ext/.sim/.nodes into its working folder; they
+are moved into a folder of its own under outdir, emptied at the start of every run; the netlists
+are written there and moved to outdir only once joined and checked, the joined one last, so a failed or
 stopped run leaves none (an earlier run's are deleted first)."""
 import argparse
+import platform
+import shutil
 import sys
+import tempfile
+from functools import lru_cache
 from pathlib import Path
 
 from . import procs
@@ -82,6 +93,46 @@ def _check_pins(text, top, what):
     raise PexError(f"{what} has no .subckt {top}")
 
 
+GDS_NAME = "layout.gds"
+# what Magic gets of the caller's environment (Tcl copies the environment onto the heap)
+_ENV_KEEP = ("PATH", "PDK_ROOT", "PDK", "CAD_ROOT", "LD_LIBRARY_PATH", "TCL_LIBRARY", "TK_LIBRARY")
+
+
+@lru_cache(maxsize=1)
+def _setarch():
+    """['setarch', <machine>, '-R'] if this host lets a process turn off address randomisation."""
+    cmd = ["setarch", platform.machine(), "-R"]
+    try:
+        return cmd if procs.run([*cmd, "true"])[0] == 0 else []
+    except OSError:
+        return []
+
+
+def _run_magic(kit, run, gds):
+    """Run run/pex.tcl in a process whose memory layout does not depend on the caller: extresist
+    places a net's terminal nodes (and so its resistor values) by the order of pointer-keyed
+    tables, which follows heap addresses; those follow address randomisation, the lengths of the
+    working folder and of the paths Magic reads, and the environment. So: no randomisation where
+    the host allows it, a working folder of fixed length (a fresh one under /tmp; its files are
+    moved into `run` afterwards), the GDS under a fixed name, and a fixed short environment.
+    Returns (returncode, stdout, stderr)."""
+    base = "/tmp" if Path("/tmp").is_dir() else None
+    work = Path(tempfile.mkdtemp(prefix="gapass-pex-", dir=base))
+    try:
+        shutil.copyfile(gds, work / GDS_NAME)
+        shutil.copyfile(run / "pex.tcl", work / "pex.tcl")
+        env = {k: v for k, v in kit.env().items() if k in _ENV_KEEP}
+        env.update(HOME=str(work), LC_ALL="C")
+        cmd = [*_setarch(), "magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc, "pex.tcl"]
+        res = procs.run(cmd, cwd=work, env=env, text=True)
+        for f in work.iterdir():
+            if f.name != GDS_NAME:
+                shutil.move(str(f), str(run / f.name))
+        return res
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
 def extract(gds, top, outdir):
     """Extract gds into <outdir>/<top>.pex.spice (R network with coupling capacitance) and
     <outdir>/<top>.conly.spice (capacitance only); returns the first."""
@@ -91,9 +142,8 @@ def extract(gds, top, outdir):
         f.unlink(missing_ok=True)      # an earlier run's netlists must not outlive a failed run
     run = procs.fresh_dir(final.parent / "magic", "pex.tcl", [gds])
     conly, rc = run / f"{top}.conly.raw.spice", run / f"{top}.rc.raw.spice"
-    (run / "pex.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top, conly=conly, rc=rc))
-    rcode, so, se = procs.run(["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc, "pex.tcl"],
-                              cwd=run, env=kit.env(), text=True)
+    (run / "pex.tcl").write_text(SCRIPT.format(gds=GDS_NAME, top=top, conly=conly.name, rc=rc.name))
+    rcode, so, se = _run_magic(kit, run, gds)
     (run / "magic.out").write_text(so + se)
     ext, res_ext = run / f"{top}.ext", run / f"{top}.res.ext"
     if rcode != 0 or not all(p.exists() for p in (conly, rc, ext, res_ext)):

@@ -11,13 +11,20 @@ Net of a node: extresist names the nodes of a net it splits `<net>.t<k>` (device
 leaves whole keeps its name. `net_of` reverses that, and `join` checks the reversal against the
 netlist itself: every resistor within one net, every device the same on its nets in both netlists.
 
+Canonical form (Magic's naming and order change from run to run; where extresist's network
+itself changes, gapass.pex's docstring says what is done about it):
+`canonical_names` renames each extresist sub-node from its net, its kind (t/n), its coordinates
+and its neighbourhood in the network, so `VOUT.t39` of one run and `VOUT.t7` of another both
+become the same `VOUT.t<k>`; elements are then sorted by content (kind, canonical nodes, model,
+parameters) and renumbered X0.., R0.., C0.., a resistor's and a capacitor's two ends in name order.
+
 Where a capacitor end goes (all from data that is the same in every run, so the output is too):
 - to the substrate: on the substrate node itself (the name the .ext file's `substrate` line
   gives; extresist's own netlist puts its ground capacitance there), and on the other net spread
   evenly over its nodes: area capacitance lies along the whole net, and extresist places a node at
   every device terminal and branch.
 - between two nets: at the pair of their nodes that lie nearest each other (node coordinates from
-  the .res.ext and .ext files; ties broken by name), where the two nets run closest.
+  the .res.ext and .ext files; ties broken by canonical name), where the two nets run closest.
 Magic's per-node capacitance (rnode lines of the .res.ext) would be the better weight, but it is
 not reproducible: its last printed digit changes with the process environment (float sums in
 hash order of pointers), so output built from it cannot be byte-stable.
@@ -54,7 +61,8 @@ def net_of(node, nets):
 
 
 def _caps(sub):
-    """(node, node, farads) of every C element with a value; zero-valued ones dropped."""
+    """(node, node, farads) of every C element with a value, zero-valued ones dropped; the nodes in
+    name order and the list sorted, so sums over it do not follow Magic's order."""
     out = []
     for e in sub.devices():
         if e.kind == "c":
@@ -62,32 +70,111 @@ def _caps(sub):
             if v is None:
                 raise JoinError(f"capacitor without a value: {e.line()}")
             if v != 0.0:
-                out.append((e.toks[1], e.toks[2], v))
-    return out
+                out.append((*sorted(e.toks[1:3], key=natural), v))
+    return sorted(out, key=lambda c: (natural(c[0]), natural(c[1]), c[2]))
 
 
-def _order(e):
-    m = re.match(r"([a-zA-Z]+)(\d+)$", e.name)
-    return (e.kind != "x", e.kind, int(m.group(2)) if m else -1, e.line())
+def natural(name):
+    """Sort key of a node name with its numbers compared as numbers (VOUT.t2 before VOUT.t10)."""
+    return tuple(int(t) if t.isdigit() else t for t in re.split(r"(\d+)", name))
 
 
 def fmt_cap(v):
     return f"{v * 1e15:.6g}f"
 
 
-def _write(sub, others, caps, note):
-    """Subckt text: `others` (non-C elements) in name order, then C0.. over `caps` sorted."""
+def _element_lines(elems, names):
+    """Lines of the non-C elements with their nodes renamed by `names` (a plain R's two nodes in
+    name order), sorted by kind (X first), nodes, model and parameters, renumbered per letter."""
+    rows = []
+    for e in elems:
+        toks = list(e.toks)
+        for i in e.node_idx:
+            toks[i] = names.get(toks[i], toks[i])
+        if e.is_plain_r():
+            toks[1:3] = sorted(toks[1:3], key=natural)
+        nodes = tuple(natural(toks[i]) for i in e.node_idx)
+        rows.append(((e.kind != "x", e.kind, nodes, toks[1 + len(e.node_idx):]), toks))
+    count, lines = defaultdict(int), []
+    for _, toks in sorted(rows):
+        letter = toks[0][0]
+        lines.append(" ".join([f"{letter}{count[letter.lower()]}", *toks[1:]]))
+        count[letter.lower()] += 1
+    return lines
+
+
+def _write(sub, others, caps, note, names=None):
+    """Subckt text: `others` (non-C elements) as _element_lines writes them, then C0.. over `caps`
+    sorted by their nodes."""
     lines = [f"* {note}", ".subckt " + " ".join([sub.name, *sub.pins, *sub.params])]
-    lines += [e.line() for e in sorted(others, key=_order)]
-    for i, ((a, b), v) in enumerate(sorted(caps.items())):
+    lines += _element_lines(others, names or {})
+    for i, ((a, b), v) in enumerate(sorted(caps.items(), key=lambda kv: tuple(map(natural, kv[0])))):
         lines.append(f"C{i} {a} {b} {fmt_cap(v)}")
     lines.append(f".ends {sub.name}")
     return "\n".join(lines) + "\n"
 
 
+def _ranks(sig):
+    """node -> rank of its signature among all signatures (equal signatures, equal rank)."""
+    order = {s: i for i, s in enumerate(sorted(set(sig.values())))}
+    return {n: order[s] for n, s in sig.items()}
+
+
+def canonical_names(nodes, elems, nets, coords):
+    """Old name -> canonical name of every extresist sub-node in `nodes` (whole nets keep theirs).
+
+    A node's colour starts as (net, t or n, coordinates) and is refined by its neighbourhood: the
+    value and colour of each resistor's other end, and for each device on it the model, parameters,
+    its terminal position and the colours of all the device's terminals; until the classes stop
+    splitting. None of it is Magic's naming or order, so two runs that build one network give
+    the same colours. The nodes of a net are then numbered per letter in colour order, which is
+    (x, y) order first: `VOUT.t39` becomes `VOUT.t<k>`, the k-th terminal node of VOUT from the
+    bottom left. A class that still holds two nodes (none on dll-2mA) is split by Magic's name:
+    only nodes the network's structure cannot tell apart reach that point."""
+    res, dev = defaultdict(list), defaultdict(list)
+    for e in elems:
+        if e.is_plain_r():
+            a, b = e.nodes
+            res[a].append((e.toks[3], b))
+            res[b].append((e.toks[3], a))
+        else:
+            static = (e.model, tuple(e.toks[1 + len(e.node_idx):]))
+            for i, n in enumerate(e.nodes):
+                dev[n].append((static, i, e.nodes))
+    init = {}
+    for n in nodes:
+        net, m = net_of(n, nets), _SUFFIX.search(n)
+        init[n] = (net, m.group(0)[1] if m and n != net else "", coords.get(n, ()))
+    col = _ranks(init)
+    while True:
+        while True:
+            new = _ranks({n: (col[n], tuple(sorted((v, col[m]) for v, m in res[n])),
+                              tuple(sorted((st, i, tuple(col[x] for x in ns)) for st, i, ns in dev[n])))
+                          for n in nodes})
+            if len(set(new.values())) == len(set(col.values())):
+                break
+            col = new
+        size = defaultdict(int)
+        for c in col.values():
+            size[c] += 1
+        tied = [c for c, k in size.items() if k > 1]
+        if not tied:
+            break
+        first = min((n for n in nodes if col[n] == min(tied)), key=natural)
+        col[first] -= 0.5
+        col = _ranks(col)
+    names, count = {}, defaultdict(int)
+    for n in sorted(nodes, key=lambda n: col[n]):
+        if init[n][1]:
+            key = (_SUFFIX.sub("", n), init[n][1])
+            names[n] = f"{key[0]}.{key[1]}{count[key]}"
+            count[key] += 1
+    return names
+
+
 def _add(caps, a, b, v):
     if a != b:
-        caps[(a, b) if a < b else (b, a)] += v
+        caps[(a, b) if natural(a) < natural(b) else (b, a)] += v
 
 
 def canonical(conly_text, top):
@@ -127,12 +214,9 @@ def join(conly_text, rc_text, top, coords, substrate):
     if substrate is not None and substrate not in nets:
         substrate = None          # nothing in the C-only netlist touches it
     rc_nodes = _nets_of_subckt(rc)
-    nodes_of = defaultdict(list)
     for n in sorted(rc_nodes):
-        net = net_of(n, nets)
-        if net is None:
+        if net_of(n, nets) is None:
             raise JoinError(f"node {n} of the extresist netlist belongs to no net of the C-only one")
-        nodes_of[net].append(n)
     others = [e for e in rc.devices() if e.kind != "c"]
     # the node -> net reading must agree with the network: no resistor between two nets, and the
     # same devices on the same nets in both netlists
@@ -146,6 +230,11 @@ def join(conly_text, rc_text, top, coords, substrate):
                         f"{len(devs_ref)}): not the same layout, or extresist names nodes differently")
     if substrate is not None and substrate not in rc_nodes:
         raise JoinError(f"the substrate node {substrate} is not in the extresist netlist")
+    names = canonical_names(rc_nodes, others, nets, coords)
+    coords = {names.get(n, n): c for n, c in coords.items() if n in rc_nodes}
+    nodes_of = defaultdict(list)
+    for n in sorted((names.get(n, n) for n in rc_nodes), key=natural):
+        nodes_of[net_of(n, nets)].append(n)
 
     def nearest(na, nb):
         """The pair of nodes of nets na, nb nearest each other (no coordinates: first by name)."""
@@ -171,9 +260,9 @@ def join(conly_text, rc_text, top, coords, substrate):
             for n in nodes_of[net]:
                 _add(caps, substrate, n, v / len(nodes_of[net]))
         else:
-            _add(caps, *nearest(*sorted((a, b))), v)     # Magic writes a pair either way round
+            _add(caps, *nearest(a, b), v)
     return _write(rc, others, caps, f"{top}: Magic extraction, devices and resistors from extresist, "
-                                    "capacitors from the capacitance-only extraction (gapass.pex)")
+                                    "capacitors from the capacitance-only extraction (gapass.pex)", names)
 
 
 def cap_table(text, top, nets=None):

@@ -7,6 +7,7 @@ aF) with 2 to 4 digits, so 5 % of them is a rounding question, and a coupling be
 under 5 % of any circuit net's total (2 fF and more), so it cannot move a net's figures; those
 pairs still count in each net's total, which is compared without a floor. (The join moves no
 capacitance between pairs, so it also passes with no floor at all; that is checked too.)"""
+import random
 import re
 
 import pytest
@@ -14,7 +15,7 @@ import pytest
 from gapass import layout, pex
 from gapass.design import default_size
 from gapass.ldo import Ldo
-from gapass.pexjoin import _nets_of_subckt, _read, cap_table, compare, ext_coords, net_of
+from gapass.pexjoin import _SUFFIX, _nets_of_subckt, _read, cap_table, compare, ext_coords, join, net_of
 
 SIZE = default_size()
 TOP = Ldo(SIZE).name
@@ -77,6 +78,43 @@ def test_joined_netlist_has_r_network_devices_and_pins(ext):
 def test_two_extractions_give_the_same_bytes(ext):
     for a, b in zip(pex.outputs(TOP, ext[0]), pex.outputs(TOP, ext[1])):
         assert a.read_bytes() == b.read_bytes(), (a, b)
+
+
+def scramble(text, rename, rng):
+    """The netlist with its nodes renamed, its elements shuffled and each C's ends swapped."""
+    lines = text.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.lower().startswith(".subckt"))
+    j = next(k for k, l in enumerate(lines) if l.lower().startswith(".ends"))
+    body = []
+    for l in lines[i + 1:j]:
+        t = [rename.get(x, x) for x in l.split()]
+        if t and t[0][0] in "Cc":
+            t[1:3] = t[2:0:-1]
+        body.append(" ".join(t))
+    rng.shuffle(body)
+    return "\n".join(lines[:i + 1] + body + lines[j:]) + "\n"
+
+
+def test_join_does_not_follow_magics_numbering_or_order(ext):
+    """What changes between Magic runs (sub-node numbers, element order, capacitor direction) is
+    planted on one run's files: the joined netlist is the same bytes."""
+    m = ext[0] / "magic"
+    conly, rc = (m / f"{TOP}.conly.raw.spice").read_text(), (m / f"{TOP}.rc.raw.spice").read_text()
+    coords, sub = ext_coords((m / f"{TOP}.ext").read_text(), (m / f"{TOP}.res.ext").read_text())
+    rng = random.Random(7)
+    groups = {}
+    for n in sorted(_nets_of_subckt(_read(rc, TOP))):
+        if _SUFFIX.search(n):
+            groups.setdefault((_SUFFIX.sub("", n), _SUFFIX.search(n).group(0)[1]), []).append(n)
+    rename = {}
+    for (base, letter), ns in groups.items():
+        ks = list(range(len(ns)))
+        rng.shuffle(ks)
+        rename.update({n: f"{base}.{letter}{k}" for n, k in zip(ns, ks)})
+    assert sum(a != b for a, b in rename.items()) > 100
+    moved = {rename.get(n, n): c for n, c in coords.items()}
+    assert join(scramble(conly, {}, rng), scramble(rc, rename, rng), TOP, moved, sub) == \
+        join(conly, rc, TOP, coords, sub) == pex.outputs(TOP, ext[0])[0].read_text()
 
 
 def to_ground(text, substrate):

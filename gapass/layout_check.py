@@ -99,7 +99,11 @@ class Gds:
 # --- rings ---------------------------------------------------------------------------------------
 
 def _loop_holes(g, tap, metal, cont):
-    """Holes of a guard ring: where the tap, its Metal1 and its contact chain all close around."""
+    """Holes of a guard ring: where the tap, its Metal1 and its contact chain all close around.
+    Only tap polygons that close a loop count: the contacts of a device's own tap inside the ring,
+    within 2 x CONT_REACH of the ring's, would otherwise join the ring's chain and push its hole
+    back over that device's gate."""
+    tap = tap.merged().with_holes(1, None)
     m1 = tap & metal
     cuts = cont.interacting(m1) & m1
     chain = cuts.sized(round(CONT_REACH / g.dbu))

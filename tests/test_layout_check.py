@@ -63,17 +63,18 @@ def place(top, blk, x, y):
 
 
 def layout(path, pring=True, pgap=None, pm1_gap=None, nring=True, grid=(3, 3), active=None,
-           missing=()):
+           missing=(), nclear=1.0, psrc="s"):
     """The synthetic block: two NMOS and two PMOS (l 1 um) with their rings, and a grid of pass
     units (cols x rows) at x = 40, the outer ones tied off, `active` (default: the inner ones)
-    working, the units in `missing` not drawn."""
+    working, the units in `missing` not drawn. nclear: from the PMOS outlines to the n-tap ring;
+    psrc: the PMOS source net (VIN: the body tap merged under the source rail, nearer the gate)."""
     ly = draw.new_layout()
     top = ly.create_cell("T")
     ns = [place(top, draw.mos(ly, "nmos", 2.0, 1.0, 1, ("d", "g", "s", "VSS"), name=f"n{i}"), 4.0 * i, 0)
           for i in range(2)]
-    ps = [place(top, draw.mos(ly, "pmos", 2.0, 1.0, 1, ("d", "g", "s", "VIN"), name=f"p{i}"), 14.0 + 4.0 * i, 0)
+    ps = [place(top, draw.mos(ly, "pmos", 2.0, 1.0, 1, ("d", "g", psrc, "VIN"), name=f"p{i}"), 14.0 + 4.0 * i, 0)
           for i in range(2)]
-    pin = Rect(min(r.x1 for r in ps), min(r.y1 for r in ps), max(r.x2 for r in ps), max(r.y2 for r in ps)).grown(1.0)
+    pin = Rect(min(r.x1 for r in ps), min(r.y1 for r in ps), max(r.x2 for r in ps), max(r.y2 for r in ps)).grown(nclear)
     well = pin.grown(RING_W + 0.5)
     box(top, "NWell", well)
     if nring:
@@ -120,6 +121,13 @@ def test_good_block_passes(tmp_path):
 def test_ring_faults_fail(tmp_path, kw, expect):
     fails, _ = rings(layout(tmp_path / "bad.gds", **kw))
     assert len(fails) == 1 and fails[0].startswith("rings: ") and expect in fails[0], fails
+
+
+def test_a_ring_near_the_devices_own_taps_passes(tmp_path):
+    # 0.5 um from the PMOS outlines: the devices' tap contacts lie within 2 x CONT_REACH of the
+    # ring's; they are no part of the ring and must not narrow its hole over their gates
+    fails, _ = rings(layout(tmp_path / "near.gds", nclear=0.5, psrc="VIN"))
+    assert fails == [], fails
 
 
 def test_common_centroid_grid_passes(tmp_path):

@@ -5,12 +5,12 @@ Floorplan (x to the right, y up):
 
     [cap units ...]                                     satellites above: their pins face down
     ----- top channel: trunks, packed into tracks
-    [bias][Rz][EA]                                      the row: bodies on y = 0
+    [EA + bias + Rz, in guard rings]                    the row: bodies on y = 0
     ----- bottom channel: trunks, packed into tracks
     [pass array][divider]                               satellites below: their pins face up
 
-The row holds the blocks whose pins lie anywhere in them (the bias, the EA, any other rhigh such
-as Rz); satellites are blocks that route their own inside and give pins on one edge only: the cap
+The row holds the blocks whose pins lie anywhere in them (one: the EA with its bias and any other
+rhigh such as Rz, cells/ea.py); satellites are blocks that route their own inside and give pins on one edge only: the cap
 units (MIM, pins on their lower edge), the pass array (its load path, straps and ports inside, pins
 on its top edge) and the divider. The order and mirroring of the row and the order and x of each
 side's satellites are chosen for the least weighted wiring (draw.NET_WEIGHT), by alternating
@@ -43,7 +43,6 @@ import klayout.db as db
 from .cells import draw
 from .cells.draw import Rect, box, via_array, um
 from .cells.ea import ErrorAmp
-from .cells.bias import Bias
 from .cells.divider import Divider
 from .cells.divider_segment import DividerSegment
 from .cells.cap_unit import CapUnit
@@ -292,15 +291,10 @@ def build(size, fault=None):
     ly = draw.new_layout()
     top = ly.create_cell(ldo.name)
 
-    # The row: bias, EA, and any other rhigh (Rz) upright on its own.
-    row_blocks = [(Bias(p["bias"]).layout(ly, role("bias")), True),
-                  (ErrorAmp(p["ea"]).layout(ly, role("ea")), True)]
-    for d in schematic:
-        if d.kind == "rhigh" and d.role not in ("divider", "bias", "ea"):
-            # lying down: both its pads free above and below, so each end may go either way (Rz
-            # joins the gate to Cc above: upright, its lower pad could only go down, and the
-            # Miller node would run through both channels)
-            row_blocks.append((draw.rhigh_block(ly, d, horizontal=True), True))
+    # The row: one block, inside guard rings, of the EA, its bias (BN1 beside the EA's tail) and
+    # any other rhigh (Rz, upright where it fits), so the gate's devices and Rz sit together.
+    others = [d for d in schematic if d.kind == "rhigh" and d.role not in ("divider", "bias", "ea")]
+    row_blocks = [(ErrorAmp(p["ea"]).layout(ly, role("ea") + role("bias") + others), True)]
 
     # Satellites: the cap units above; the pass array and the divider below.
     pa = ldo.pass_array().layout(ly, "VOUT", "gate", "VIN", "VIN", fault=fault)

@@ -21,10 +21,14 @@ through the EA tail (a Zout fit at ff, res_wcs, -40 C); 8 x 8 um makes na the do
 pair at 22-26 MHz, damping 0.73-0.84)."""
 from ..netlist import Device
 from .cap_unit import CapUnit
-from . import draw
+from . import rows
 
 
 class Bias:
+    # Matched groups (cells/rows.py): the PMOS mirror BP/BP1, adjacent in one orientation. BN1 is
+    # the EA tail's reference: the EA draws it inside its tail's group (cells/ea.py, TAIL).
+    GROUPS = (("BP", "BP1"),)
+
     def __init__(self, p):
         self.p = p
 
@@ -44,7 +48,8 @@ class Bias:
         ] + CapUnit(p["cna"]).devices("CB", na, vss, "bias_cap")
 
     def layout(self, ly, devs):
-        """The devices of devices() (as Ldo.devices() lists them, nets included) in one row, drawn
-        by draw.device_row: NMOS, then the resistor turned horizontal, then the PMOS under one
-        NWell (at the right end, towards the pass row). Generic: any count, size or m."""
-        return draw.device_row(ly, "bias", devs)
+        """The devices of devices() (as Ldo.devices() lists them, nets included) on their own, in
+        one row inside guard rings (rows.guarded_row). The regulator draws them with the EA
+        instead (ErrorAmp.layout: BN1 beside the tail it sets)."""
+        names = {d.name for d in devs}
+        return rows.guarded_row(ly, "bias", devs, [g for g in self.GROUPS if set(g) <= names])

@@ -20,7 +20,32 @@ VIN, fed by a small NMOS sink EABN from nbias, so EA5's Vsd = Vsg(EAB1) + Vsg(EA
 ~ Vsg(EA3), the x diode's own (the two body effects cancel). The pull-up EA6 cannot be cascoded:
 it must take the gate to within 0.14 V of VIN at no load at the hot fast corner."""
 from ..netlist import Device
-from . import draw
+from . import rows
+from .dummy import Dummy
+
+# Matched groups (cells/rows.py): device names in placement order, left to right, a name once per
+# unit it is drawn as (a unit: one finger, or one of m copies), every unit in one orientation.
+# EAD*: tied-off dummies (cells/dummy.py) of their neighbour's unit, in devices() like any device.
+# The input pair is common-centroid: its offset is VOUT's largest mismatch term (design.yaml), and
+# its 20 um fingers are the row's tallest. The mirrors are adjacent, not interdigitated: at a few
+# um apart a linear gradient is far below their Pelgrom mismatch, and interdigitating them
+# (A B B A, ng 2) made the row ~30 um longer, which cost the extracted view ~2 deg of no-load PM in
+# the wiring of ea_x, fb and the gate (measured, issue 7).
+GROUPS = (
+    # input pair B A A B, one finger a unit (ng 2 each): EA1 (the x side, ea_x the heavier net)
+    # in the middle, nearer the PMOS; a dummy each end
+    ("EAD1", "EA2", "EA1", "EA1", "EA2", "EAD2"),
+    ("EA3", "EA5"),                        # x diode and its mirror
+    ("EA4", "EA6"),                        # y diode and its mirror
+    ("EA7", "EA8"),                        # pull-down mirror (EA8 2 % narrower on purpose)
+    ("EAS1", "EAS2"),                      # splitting sources, m 2 each (one 2-finger device)
+    ("EA7C", "EA8C"),                      # the pull-down's cascodes
+    ("EAB1", "EAB2"),                      # EA5C's diode stack (in series: no ratio to hold)
+)
+# The tail (7 copies of BN1's 4/1) around its reference BN1, the bias cell's device, drawn with
+# the EA (layout()). 7 + 1 units in a row cannot share a centroid: BN1 sits 4/7 of a unit pitch
+# off the tail's (~2 um). A dummy each end. Without the bias's devices: the tail alone.
+TAIL = ("EAD3", "EAT", "EAT", "EAT", "BN1", "EAT", "EAT", "EAT", "EAT", "EAD4")
 
 
 class ErrorAmp:
@@ -37,7 +62,7 @@ class ErrorAmp:
 
         def mos(name, kind, nets, q):
             return Device(name, kind, nets, q["w"], q["l"], q["ng"], q.get("m", 1), role="ea")
-        return [
+        devs = [
             mos("EA1", "nmos", (x, vref, tail, vss), i),
             mos("EA2", "nmos", (y, fb, tail, vss), i),
             mos("EAT", "nmos", (tail, nbias, vss, vss), t),
@@ -57,9 +82,39 @@ class ErrorAmp:
             mos("EA8C", "nmos", (out, z, oc, vss), c),
             mos("EA8", "nmos", (oc, zb, vss, vss), no),
         ]
+        return devs + self.dummies(devs, vin, vss)
+
+    @staticmethod
+    def dummies(devs, vin, vss):
+        """The EAD* of GROUPS and TAIL: each a Dummy (gate and body on its neighbour's body net,
+        drain and source on the other supply) with the geometry of its neighbour's unit (finger
+        width w/ng, its fingers a unit, L)."""
+        by_name = {d.name: d for d in devs}
+        out = []
+        for seq in GROUPS + (TAIL,):
+            for k, n in enumerate(seq):
+                if not n.startswith("EAD"):
+                    continue
+                nb = by_name[seq[k + 1] if k == 0 else seq[k - 1]]
+                f = nb.ng * nb.m // seq.count(nb.name)
+                q = {"w": nb.w / nb.ng * f, "l": nb.l, "ng": f}
+                out += Dummy(nb.kind, q).devices(n, nb.nets[3], "ea", vin if nb.kind == "nmos" else vss)
+        return out
+
+    @staticmethod
+    def groups(devs):
+        """The matched groups of GROUPS and TAIL for the devices `devs`: the tail with BN1 when
+        the bias's devices are there, the tail alone with its dummies when not."""
+        from .bias import Bias
+        names = {d.name for d in devs}
+        tail = TAIL if "BN1" in names else tuple(n for n in TAIL if n != "BN1")
+        return [g for g in GROUPS + (tail,) + Bias.GROUPS if set(g) <= names]
 
     def layout(self, ly, devs):
-        """The devices of devices() (as Ldo.devices() lists them, nets included) in one row, drawn
-        by draw.device_row: NMOS, then the resistor turned horizontal, then the PMOS under one
-        NWell (at the right end, towards the pass row). Generic: any count, size or m."""
-        return draw.device_row(ly, "ea", devs)
+        """The devices given (the EA's of devices() as Ldo.devices() lists them, nets included;
+        the regulator adds the bias cell's and Rz) in one row inside guard rings
+        (rows.guarded_row): the matched groups of groups() (EAT around BN1 when the bias is
+        there) and every other device on its own; NMOS and resistors on one side, the PMOS under
+        one NWell inside an N-well ring, a substrate ring round it all. Generic: any count, size
+        or m."""
+        return rows.guarded_row(ly, "ea", devs, self.groups(devs))

@@ -54,7 +54,14 @@ from .netlist import PINS
 # Planted faults, each caught by its gate: metal_spacing (DRC), gs_short (LVS), divider_long (the
 # VOUT row, extracted), narrow_strap (the strap check: the VOUT bus drawn narrower than its current
 # needs), dummy_gap (the ring check: one dummy of the pass array's ring not drawn).
-FAULTS = ("metal_spacing", "gs_short", "divider_long", "narrow_strap", "dummy_gap")
+FAULTS = ("metal_spacing", "gs_short", "divider_long", "narrow_strap", "dummy_gap", "ring_gap",
+          "ring_deleted", "nwell_ring_gap")
+# ring_gap / ring_deleted: the substrate ring around the EA and bias cut open on its left side, or
+# not drawn; nwell_ring_gap: the N-well ring around their PMOS cut open (the ring check).
+RING_FAULTS = {"ring_gap": ("_sub_ring", "gap"), "ring_deleted": ("_sub_ring", "delete"),
+               "nwell_ring_gap": ("_nwell_ring", "gap")}
+RING_CUT = 1.0       # um of ring taken out by a gap fault
+RING_LAYERS = ("Activ", "pSD", "Cont", "Metal1")
 
 # Trunk widths (um): the ports' trunks carry no load current (the pass array has its own ports),
 # only the EA's, bias's and divider's few tens of uA and the caps' AC current.
@@ -74,8 +81,11 @@ M3_SPACE = 0.24      # M3.e: drops wider than 0.39 um
 # The loop's input, the EA's high-impedance nodes and the two nodes that swing most (the pass gate
 # and the Miller node): a track of their own, QUIET_GAP from the next. Measured with the coupling
 # kept: the gate trunk 0.3 um beside fb coupled 20 fF into it (a path around the EA; damping at ff,
-# -40 C fell to 0.48), and 9 fF into nbias, the tail's bias.
-SENSITIVE = {"fb", "ea_x", "ea_z", "ea_m", "gate", "cc_top"}
+# -40 C fell to 0.48), and 9 fF into nbias, the tail's bias. The bias loop's node bias_na, the
+# cascode's bias ea_cb and the bias lines are high-impedance too: with the EA and bias in one row,
+# bias_na's trunk took 17 fF from ea_cb and 15 fF from ea_y, a path from the EA's mirror node into
+# the tail current (damping at Imax/2 0.55 at typical, 0.70 with those couplings put to ground).
+SENSITIVE = {"fb", "ea_x", "ea_z", "ea_m", "gate", "cc_top", "bias_na", "ea_cb", "nbias", "pbias"}
 QUIET_GAP = 2.0
 FAULT_SHIFT = 0.10   # metal_spacing: trunk moved this much towards its neighbour (gap 0.3 -> 0.2)
 PORT_LAYER = {"Metal2": ((10, 2), (10, 25)), "Metal4": ((50, 2), (50, 25))}   # pin box, text
@@ -245,6 +255,20 @@ def _stack(tracks, widths, y_start, upward):
     return out, y
 
 
+def _free_column(x0, pins, taken, row_bb, half=0.25, step=0.05):
+    """The x nearest x0 inside the row where a riser `half` wide clears every pin's drop and
+    every riser in `taken` by the Metal3 space, or None."""
+    def clear(x):
+        return all(abs(x - q.x) >= half + q.width / 2 + M3_SPACE for q in pins) and \
+            all(abs(x - t) >= 2 * half + M3_SPACE for t in taken)
+    for k in range(int((row_bb.x2 - row_bb.x1) / step) + 1):
+        for x in (x0 + k * step, x0 - k * step):
+            x = round(x / draw.GRID) * draw.GRID
+            if row_bb.x1 + half <= x <= row_bb.x2 - half and clear(x):
+                return x
+    return None
+
+
 def _check_drops(drops):
     """Drops of different nets must keep the Metal3 space; a collision is a tiler bug, not DRC's."""
     for i, (na, a) in enumerate(drops):
@@ -270,6 +294,26 @@ def _pin_pad(top, pin):
     if pin.layer in ("Metal1", "Metal2"):
         via_array(top, "Metal2", reg)
     return reg
+
+
+def _plant_ring_fault(ly, suffix, how):
+    """The ring cells named *suffix (cells/guard_ring.py): their shapes cleared, or a RING_CUT piece
+    of their left side taken out of every ring layer (the NWell stays: only the tap loop opens)."""
+    rings = [c for c in ly.each_cell() if c.name.endswith(suffix)]
+    if not rings:
+        raise RuntimeError(f"no ring cell *{suffix} to plant a fault in")
+    for c in rings:
+        bb = c.dbbox()
+        cut = db.Region(draw.dbox(Rect(bb.left - 1.0, bb.center().y - RING_CUT / 2,
+                                       bb.left + 2.0, bb.center().y + RING_CUT / 2)))
+        for name in RING_LAYERS:
+            li = ly.find_layer(*draw.LAYERS[name])
+            if li is None:
+                continue
+            shapes = c.shapes(li)
+            kept = db.Region(shapes) - cut if how == "gap" else db.Region()
+            shapes.clear()
+            shapes.insert(kept)
 
 
 def _label(top, net, r, layer):
@@ -372,14 +416,19 @@ def build(size, fault=None):
         s |= sat_side.get(net, set())
         chans[net] = s
 
-    # Risers for nets with both trunks: a free pin of the net, else a column left of the row.
+    # Risers for nets with both trunks: a free pin of the net, else the free column nearest the
+    # net's pins (no pin's drop within the Metal3 space: a riser crosses the whole row), else a
+    # column left of the row. A riser left of the row drew both trunks across it (fb: 229 um).
     risers, riser_x = {}, []
     for net in sorted(n for n, s in chans.items() if len(s) == 2):
         free = [i for i, q in enumerate(pins) if q.net == net and i not in no_up and i not in no_down]
         if free:
             risers[net] = free[0]
-        else:
-            riser_x.append((net, row_bb.x1 - RISER_PITCH * (len(riser_x) + 1)))
+            continue
+        xs = [q.x for q in pins if q.net == net]
+        x = _free_column(sum(xs) / len(xs), pins, [x for _, x in riser_x], row_bb)
+        riser_x.append((net, x if x is not None else
+                        row_bb.x1 - RISER_PITCH * (1 + sum(1 for _, r in riser_x if r < row_bb.x1))))
 
     # Trunk spans from the drops, then tracks and y positions.
     widths = {n: PORT_W if n in PINS else NARROW for n in chans}
@@ -499,6 +548,9 @@ def build(size, fault=None):
                 labelled.add(net)
                 lx = sense.get(net, x1 + 1.0)
                 _label(top, net, Rect(max(x1, lx - 1.0), y1, min(x2, lx + 1.0), y2), "Metal2")
+
+    if fault in RING_FAULTS:
+        _plant_ring_fault(ly, *RING_FAULTS[fault])
 
     if fault == "gs_short":
         # Metal1 from the first source strip of one working pass unit to its gate strip.

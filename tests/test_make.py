@@ -112,6 +112,9 @@ def test_make_layout_check_passes_the_nominal_layout(tmp_path):
 @pytest.mark.parametrize("fault, says", [
     ("dummy_gap", "not enclosed by a closed ring of dummy units"),
     ("narrow_strap", "FAIL VOUT Metal4 VOUT bus"),
+    ("ring_gap", "lie in no closed substrate (p+ tap) guard ring"),
+    ("ring_deleted", "lie in no closed substrate (p+ tap) guard ring"),
+    ("nwell_ring_gap", "lie in no closed n-well (n+ tap) guard ring"),
 ])
 def test_make_layout_check_stops_on_a_planted_fault(tmp_path, fault, says):
     b = tmp_path / "b"

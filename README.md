@@ -63,16 +63,24 @@ outline, area (the brief's stretch row), aspect and every block's place.
   The divider senses VOUT at the port by a Metal5 line that carries no load current (Kelvin).
 - Divider (`cells/divider.py`): 4 + 4 segments in the order T B B T B T T B (both centroids at the
   centre, and equal second moments), a dummy at each end, the chain wired inside the cell.
-- EA and bias: see their cells' docstrings for the matched groups, dummies and guard rings.
+- EA, bias and Rz (`cells/ea.py`, `cells/bias.py`, rows by `cells/rows.py`): one row inside a
+  substrate ring (p+ tap, VSS) with an N-well ring (n+ tap, VIN) around its PMOS
+  (`cells/guard_ring.py`). The input pair common-centroid, one 20/2 finger a unit, EAD1 EA2 EA1
+  EA1 EA2 EAD2 (dummies at both ends); the tail's seven 4/1 units around their reference BN1 with a
+  dummy at each end; every mirror pair side by side in one orientation (EA3/EA5, EA4/EA6, EA7/EA8,
+  EAS1/EAS2, EA7C/EA8C, EAB1/EAB2, BP/BP1). Interdigitating the mirror pairs as well (A B B A) made
+  the row 30 um longer and cost 2 deg of extracted phase margin, for a gradient error far below
+  their random mismatch at a few um apart.
 - Satellites drop on Metal5 over the row's Metal3 drops; the pin-to-trunk drops and the trunks are
-  the router's. The loop's input, the EA's high-impedance nodes, the gate and the Miller node run on
-  trunks of their own, 2 um from the next.
+  the router's. The loop's input, the EA's and the bias's high-impedance nodes, the gate and the
+  Miller node run on trunks of their own, 2 um from the next (`layout.SENSITIVE`: each entry has
+  the coupling that put it there).
 - `make layout-check` (`gapass/layout_check.py`, on the GDS): the substrate and n-well guard rings
   closed around every EA and bias gate, the dummy ring closed around the working pass units and
   their centroid at the array's centre; every strap and cut array of the load path (the layout
   writes them with their current beside the GDS) within the derated limit. Planted faults
-  (`FAULT=dummy_gap`, `narrow_strap`, and the ring faults) make it fail; `make` runs it before
-  extraction.
+  (`FAULT=dummy_gap`, `narrow_strap`, `ring_gap`, `ring_deleted`, `nwell_ring_gap`) make it fail;
+  `make` runs it before extraction.
 - Extraction (`gapass/pex.py`, `gapass/pexjoin.py`): Magic's extresist resistor network joined with
   its capacitance-only extraction's capacitors, so coupling capacitance is kept (extresist alone
   moved most of it to substrate); the netlist is written in a stable order.

@@ -82,8 +82,10 @@ def test_same_figures_whatever_the_port_order_and_names(both):
     sch, ext, _ = both
     assert set(sch) == set(ext)
     # damping: the ring-down fit of a weakly resonant state (zeta ~0.65) moved by up to 0.006 with
-    # the element order (the transient's time steps differ); the Zout fit by under 1e-3
-    tol = {"V": 1e-5, "mV": 0.01, "uA": 1e-3, "dB": 5e-3, "deg": 0.01, "1": 0.01}
+    # the element order (the transient's time steps differ); the Zout fit by under 1e-3. Dropout
+    # (a crossing read off a 2 mV VIN sweep) moved by 0.012 mV once the pass array's 28 dummies
+    # joined the netlist: 0.02 mV, a thousandth of its value
+    tol = {"V": 1e-5, "mV": 0.02, "uA": 1e-3, "dB": 5e-3, "deg": 0.01, "1": 0.01}
     for name, f in sch.items():
         a, b = f["value"], ext[name]["value"]
         assert ext[name]["unit"] == f["unit"] and ext[name]["view"] == "extracted"

@@ -87,7 +87,7 @@ class PassArray:
         for k in range(self.n):
             devs += self.unit.devices(k + 1, d, g, s, b)
         for k in range((rows + 2) * (cols + 2) - self.n):
-            devs += self.dummy.devices(f"PD{k + 1}", b, "pass", sd=d)
+            devs += self.dummy.devices(f"PD{k + 1}", b, "pass_dummy", sd=d)
         return devs
 
     def shape(self):
@@ -118,7 +118,7 @@ class PassArray:
         rows, cols = self.shape()
         px, py = self.pitch_x(), ROW_PITCH
         unit_blk = self.unit.layout(ly, 1, d, g, s, b, ext=0.0)
-        dum_blk = self.dummy.layout(ly, "PD", b, "pass", ext=0.0, sd=d)
+        dum_blk = self.dummy.layout(ly, "PD", b, "pass_dummy", ext=0.0, sd=d)
         dstrap = next(q.pad for q in dum_blk.pins if q.net == d)     # the dummy's S/D strap
         cell = ly.create_cell("pass_array")
         gpad = next(q.pad for q in unit_blk.pins if q.net == g)      # gate strip (Metal1)

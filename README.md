@@ -125,12 +125,14 @@ outline, area (the brief's stretch row), aspect and every block's place.
   runs all of them at every corner that shares its model libraries, moving temperature (`option
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
-- Time (dll-2mA after issue 6's second pass, December 2026, measured on 8 cores; on 2 cores the
-  core-seconds / 2): `make corners` 7 min on 8 cores (2950 core-seconds with the rebuild of
-  layout, DRC, LVS and extraction: about 25 min on 2 cores); `make mc` 16 min on 8 cores (6300
-  core-seconds, 7 to 8 corners a view: about 53 min on 2 cores); `make hand` 10 s; `make perf` 1
-  min on 8 cores. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line of its
-  output ("ci: wall time").
+- Time (dll-2mA after issue 7's layout, December 2026, 8 cores): `make corners` 13 min with the
+  rebuild of layout, checks, DRC, LVS and extraction (the extracted view keeps its coupling
+  capacitance and the pass array's and guard rings' resistor networks: 2366 R and 1331 C against
+  462 and ~400 before, about 3x the simulation time a run). `make mc` has not been run on this
+  layout: 100 extracted runs at one corner took 4.6 min on 8 cores (about 22 core-seconds a run), so
+  its 500 runs at 7 to 8 corners a view would take about 2 h; before the layout it took 16 min.
+  `make hand` 10 s. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line
+  of its output ("ci: wall time").
 - `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and
   34 / 93 core-seconds on the schematic (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162
   core-seconds extracted (1.7x, 2.0x); every figure the same both ways to 5e-8. Not the 5x aimed

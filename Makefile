@@ -61,7 +61,7 @@ $(B)/$(TOP).spice $(B)/$(TOP).cdl: $(SRC) | validate venv
 
 layout: $(B)/$(TOP).gds
 $(B)/$(TOP).gds: $(SRC) | validate venv
-	$(PY) -m gapass.layout --size $(SIZE) --out $@ $(if $(FAULT),--fault $(FAULT),--report $(REPORT)/layout.yaml)
+	$(PY) -m gapass.layout --size $(SIZE) --out $@ $(if $(FAULT),--fault $(FAULT),--report $(B)/layout.yaml)
 
 # Layout checks on the GDS (gapass/layout_check.py): the guard rings around the EA and bias and the
 # dummy ring around the pass array; every strap and cut array of the load path within the kit's
@@ -117,6 +117,7 @@ $(C)/figures_extracted.json: $(B)/$(TOP).pex.spice
 	$(PY) -m gapass.corners sweep --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
 $(REPORT)/worst_corners.yaml: $(C)/figures_schematic.json $(C)/figures_extracted.json
 	$(PY) -m gapass.corners report --size $(SIZE) --out $@ $^ > /dev/null
+	cp $(B)/layout.yaml $(REPORT)/layout.yaml
 $(C)/check.json: $(C)/figures_schematic.json $(C)/figures_extracted.json $(REPORT)/worst_corners.yaml unmet.yaml
 	$(call spec_check,--full $(C)/figures_schematic.json $(C)/figures_extracted.json,$(C))
 

@@ -590,7 +590,7 @@ def build_gds(size, out_path, fault=None):
 
 def report(size, w, h, blocks):
     """The layout's figures for reports/<size>/layout.yaml (area is a stretch row of the brief)."""
-    lines = [f"# {size}: the layout's outline and blocks (written by `make layout`; um)",
+    lines = [f"# {size}: the layout's outline and blocks (`make layout` writes it into the build folder, `make corners` here; um)",
              f"size: {size}", f"width: {w}", f"height: {h}", f"area_um2: {round(w * h, 1)}",
              f"aspect: {round(max(w, h) / min(w, h), 3)}", "blocks:"]
     lines += [f"  {name}: {{x: {x}, y: {y}, w: {bw}, h: {bh}}}" for name, (x, y, bw, bh) in sorted(blocks.items())]

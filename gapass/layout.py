@@ -44,7 +44,6 @@ from .cells import draw
 from .cells.draw import Rect, box, via_array, um
 from .cells.ea import ErrorAmp
 from .cells.divider import Divider
-from .cells.divider_segment import DividerSegment
 from .cells.cap_unit import CapUnit
 from .design import SpecError
 from .kit import KitError

@@ -10,7 +10,6 @@ Conventions every leaf cell follows, so the top-level tiler can route them blind
   router's drop lands, and the pad (a rectangle already drawn on the pin's layer) the vias go into.
 """
 import atexit
-import itertools
 import os
 import shutil
 import sys

@@ -31,7 +31,6 @@ rows' units; a bus carries the columns on its side of the port."""
 import math
 from dataclasses import dataclass, field
 
-from ..netlist import Device
 from . import draw
 from .draw import Rect, box, via_array
 from .dummy import Dummy

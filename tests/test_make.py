@@ -2,8 +2,9 @@
 and leaves no target that looks complete; a run stopped by Ctrl-C takes its ngspice processes with
 it. Each make runs in a build folder of its own (B=<tmp>), with HOME an empty temporary folder.
 
-The full-flow cases (a spec miss, and `make` with nothing left to do) build the whole flow twice:
-once with a faulty design.yaml copy, once with the real one; both builds start together."""
+The full-flow cases: a spec miss builds the whole flow with a faulty design.yaml copy; `make` with
+nothing left to do reuses the real design's build that `make test` makes first (or builds it,
+alongside, when pytest runs alone)."""
 import json
 import os
 import re
@@ -207,10 +208,17 @@ def flows(request, tmp_path_factory):
     if SPEC_MISS in selected:
         env = make_env(d, GAPASS_DESIGN=str(spec_miss_design(d / "design.yaml")))
         started["miss"] = (d / "miss", start_make(d / "miss", "check", env=env))
-    if NOTHING_TO_DO in selected:
-        started["good"] = (d / "good", start_make(d / "good", "check", env=make_env(d)))
-    t0 = time.monotonic()
     done = {}
+    if NOTHING_TO_DO in selected:
+        # `make test` builds the default size's check first: that build is the real design's whole
+        # flow, so the case reuses it (another flow beside the spec miss's doubled CI's time on 2
+        # cores); sources saved since it are held old below. Without it (pytest run alone), build.
+        main = ROOT / "build" / SIZE
+        if (main / "check.json").exists():
+            done["good"] = (main, 0, "", (main / "check.json").stat().st_mtime - 2)
+        else:
+            started["good"] = (d / "good", start_make(d / "good", "check", env=make_env(d)))
+    t0 = time.monotonic()
     try:
         for name, (b, proc) in started.items():
             left = max(1, FLOW_TIMEOUT_S - (time.monotonic() - t0))
@@ -235,7 +243,7 @@ def test_make_check_stops_on_a_spec_miss(flows):
     assert not (b / "check.json").exists()      # deleted on error: the next make runs the check again
 
 
-def test_make_with_nothing_to_do_prints_the_last_table(flows):
+def test_make_with_nothing_to_do_prints_the_last_table(flows, tmp_path):
     b, rc, out, since = flows["good"]
     assert rc == 0, f"the real design's `make check` failed (unmet.yaml does not hold?):\n{out}"
     assert (b / "check.json").exists()
@@ -244,7 +252,7 @@ def test_make_with_nothing_to_do_prints_the_last_table(flows):
     # Others edit this checkout while the build runs: a source saved since then is held old (-o), so
     # that "nothing to do" means nothing changed since this build, not nothing changed in the checkout.
     edited = [f for f in sources() if f.stat().st_mtime >= since]
-    rc, out = make(b, *(f"--old-file={f.relative_to(ROOT)}" for f in edited), env=make_env(b.parent))
+    rc, out = make(b, *(f"--old-file={f.relative_to(ROOT)}" for f in edited), env=make_env(tmp_path))
     assert rc == 0, out
     assert not recipes_run(out), f"make rebuilt something (sources held old: {edited}):\n{out}"
     assert table in out, out                                    # the last table, whole

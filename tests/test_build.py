@@ -71,11 +71,12 @@ def test_kelvin_sense_extracted_load_regulation_within_0p2_mv_of_the_schematic()
     """The divider taps VOUT at the port by a line that carries no load current (the pass array's
     sense line): the load current's drop along the straps stays inside the loop, so the extracted
     view regulates as well as the schematic, at every CI corner (issue 7: within 0.2 mV)."""
-    figs = {(f["name"], f["corner"], f["view"]): f["value"] for f in load("figures.json")}
+    figs = {(f["name"], f["corner"], f["view"]): f for f in load("figures.json")}
     for corner in spec["ci_corners"]:
         sch = figs[("load_regulation", corner, "schematic")]
         ext = figs[("load_regulation", corner, "extracted")]
-        assert abs(ext - sch) <= 0.2e-3, (corner, sch, ext)
+        assert sch["unit"] == ext["unit"] == "mV"
+        assert abs(ext["value"] - sch["value"]) <= 0.2, (corner, sch["value"], ext["value"])
 
 
 def test_layout_is_no_worse_than_2_to_1_and_its_checks_passed():

@@ -23,6 +23,8 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 PYTHON311 ?= $(shell command -v python3.11 || echo python3)
 JOBS    ?= $(shell nproc)
+# The unmet list the spec check holds the misses against (tests give a copy).
+UNMET   ?= unmet.yaml
 # FAULT=<name> plants one of gapass.layout's faults in the layout (tests build it into its own B=...)
 FAULT   ?=
 export PDK := ihp-sg13g2
@@ -32,7 +34,7 @@ SRC     := $(wildcard gapass/*.py gapass/cells/*.py gapass/benches/*.j2 gapass/b
 # $(call spec_check,ARGS,DIR): the spec check of ARGS into DIR/check.txt; on a failure it prints
 # the table and where it is, and make stops (the target, check.json, is deleted).
 define spec_check
-@$(PY) -m gapass.check $(1) --out $@ > $(2)/check.txt; rc=$$?; \
+@$(PY) -m gapass.check $(1) --unmet $(UNMET) --out $@ > $(2)/check.txt; rc=$$?; \
 if [ $$rc -ne 0 ]; then cat $(2)/check.txt; echo "make: the spec check failed (table: $(2)/check.txt)"; fi; \
 exit $$rc
 endef
@@ -103,8 +105,8 @@ $(B)/mc_ci_extracted.json: $(B)/$(TOP).pex.spice
 	$(PY) -m gapass.mc --ci --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
 
 check: $(B)/check.json
-$(B)/check.json: $(B)/figures.json $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json unmet.yaml
-	$(call spec_check,$(B)/figures.json --mc $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json,$(B))
+$(B)/check.json: $(B)/figures.json $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json $(UNMET)
+	$(call spec_check,$(B)/figures.json --mc $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json --mc-scope ci,$(B))
 
 # The whole condition set: all corners of spec.yaml's table on both views, the committed
 # worst-corner report, and the spec check over everything.
@@ -118,7 +120,7 @@ $(C)/figures_extracted.json: $(B)/$(TOP).pex.spice
 $(REPORT)/worst_corners.yaml: $(C)/figures_schematic.json $(C)/figures_extracted.json
 	$(PY) -m gapass.corners report --size $(SIZE) --out $@ $^ > /dev/null
 	cp $(B)/layout.yaml $(REPORT)/layout.yaml
-$(C)/check.json: $(C)/figures_schematic.json $(C)/figures_extracted.json $(REPORT)/worst_corners.yaml unmet.yaml
+$(C)/check.json: $(C)/figures_schematic.json $(C)/figures_extracted.json $(REPORT)/worst_corners.yaml $(UNMET)
 	$(call spec_check,--full $(C)/figures_schematic.json $(C)/figures_extracted.json,$(C))
 
 # Monte Carlo, 500 runs, at typical and at each binding row's worst corner of the committed report
@@ -130,8 +132,8 @@ $(M)/mc_schematic.json: $(B)/$(TOP).spice
 	$(PY) -m gapass.mc --worst --netlist $< --subckt $(TOP) --size $(SIZE) --view schematic --jobs $(JOBS) --out $@
 $(M)/mc_extracted.json: $(B)/$(TOP).pex.spice
 	$(PY) -m gapass.mc --worst --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
-$(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json unmet.yaml
-	$(call spec_check,--mc $(M)/mc_schematic.json $(M)/mc_extracted.json,$(M))
+$(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json $(UNMET)
+	$(call spec_check,--mc $(M)/mc_schematic.json $(M)/mc_extracted.json --mc-scope full --size $(SIZE),$(M))
 
 # Batched sweeps against one ngspice process per deck, on the same corners and cores.
 perf: $(B)/$(TOP).spice $(B)/$(TOP).pex.spice
@@ -145,11 +147,14 @@ perf: $(B)/$(TOP).spice $(B)/$(TOP).pex.spice
 hand: | validate venv
 	$(PY) -m gapass.hand --size $(SIZE) --out $(B)/hand.txt --jobs $(if $(filter 1 2,$(JOBS)),$(JOBS),3)
 
+# The whole unmet list (misses and items not built); fails when it and spec.yaml's deliverables disagree.
 unmet: | venv
-	@$(PY) -c "from gapass.check import load_unmet, render_unmet; print(render_unmet(load_unmet()))"
+	@$(PY) -m gapass.deliverables --unmet $(UNMET)
 
+# The whole suite; GAPASS_WHOLE_SUITE makes the session fail when a test of a deliverable marked
+# built in spec.yaml did not pass (tests/conftest.py).
 test: check | venv
-	$(PY) -m pytest -q tests
+	GAPASS_WHOLE_SUITE=1 $(PY) -m pytest -q tests
 
 clean:
 	rm -rf build

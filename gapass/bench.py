@@ -10,7 +10,7 @@ Two kinds of bench:
   its VIN branches split by 0 V sources, every AC source at 0), and each is a few .control lines
   (benches/dcac/<bench>.j2) that set the state they need and put it back. So one ngspice process
   can run them all, corner after corner (`option temp`, `alter vvin`: gapass.runner's batches), or
-  one deck per bench (the way of the first issue; `gapass.perf` compares the two).
+  one deck per bench (the way the benches ran before batching; `gapass.perf` compares the two).
 - transient benches (step, startup, psrr_tran, step_g, ring) are whole decks of their own.
 
 Each deck's results land in <corner>/<bench>/ under its run folder and are read by that bench's
@@ -83,7 +83,9 @@ PSRR_OCT_PHASE = 180
 STEPG_T_ON = 0.1e-6        # second load step (VCCS): rising edge here,
 STEPG_HOLD = 1.6e-6        # Imax held this long after the ramp, then the falling edge (0.8 us
                            # left VOUT 0.32 mV short of settled at ff, res_wcs, 125 C, 1.08 V
-                           # extracted after its 232 mV, slew-limited dip: issue 6, second pass)
+                           # extracted after its 232 mV, slew-limited dip, a figure of the kind
+                           # `make corners` reads at its transient corners; 2026-12-17, date of the
+                           # commit that wrote it, 260e606)
 STEPG_AFTER = 0.15e-6      # and this long after the falling ramp (its overshoot peaks near the ramp end)
 STEPG_TMAX = 0.8e-9        # its own max time step (primary: STEP_TMAX)
 STEPG_WINDOW = 0.1e-6      # VOUT at Imax (vout_imax_tran): mean over this window before the falling edge

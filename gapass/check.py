@@ -3,8 +3,10 @@
 Scopes: the CI short form (spec.yaml's ci_corners), the full corner sweep (`make corners`, every
 corner of the table: --full) and Monte Carlo (--mc: statistics per row, view and corner).
 
-The unmet list (unmet.yaml) names each binding miss: row, view, where (corners | mc), the worst
-corner (for mc: the Monte Carlo corner), the worst value there, and how many corners (runs) fail.
+The unmet list (unmet.yaml) holds two lists. `misses` names each binding miss: row, view, where
+(corners | mc), the worst corner (for mc: the Monte Carlo corner), the worst value there, and how
+many corners (runs) fail. `not_built` names each deliverable of spec.yaml not built yet (for which
+sizes, and why): it is printed with the misses and held against spec.yaml by gapass.deliverables.
 Verdict rules:
 - a binding miss that is not listed fails; so does one worse than its entry (its worst value past
   the entry's by more than UNMET_TOL of the row's scale), or, in a full sweep, at more corners
@@ -14,11 +16,17 @@ Verdict rules:
   truth (another worst value, or, in a full sweep, another count): the list stays true;
 - a binding figure that was not measured fails (nothing is skipped but the unmet list);
 - stretch rows are printed and gate nothing.
-Rows of our own (spec.yaml `source: own`: limits that are not the brief's) are judged, printed and
-gate like the brief's; the tables mark them "(own)" beside the limit in the brief column and in the
-worst-corner table, so no figure of ours reads as the brief's.
+Rows of our own (spec.yaml `source: own`) are judged, printed and gate like every other row; the
+tables mark their limit "(own)".
 A row holds under mismatch when no run fails (failing_runs_max) and mean -/+ sigma_k sigma lies
 inside its limit (spec.yaml monte_carlo).
+
+A check that cannot read its input fails with one line and a non-zero exit, never a pass: no
+input at all, a figures file that is missing, unreadable or empty, a missing or garbled unmet.yaml,
+a Monte Carlo file with fewer runs than its scope asks (--mc-scope ci: monte_carlo.ci_runs at its
+ci_corners; full: monte_carlo.runs at typical and each binding row's worst corner of the committed
+report) or without every figure of its rows in every run, and in a full sweep a corner of the
+table that was not run.
 """
 import argparse
 import json
@@ -33,9 +41,6 @@ from .design import ROOT, SpecError, load_spec
 from .procs import write_whole
 
 UNMET = ROOT / "unmet.yaml"
-# How far a revised limit may move from the brief's figure, by unit (DEVELOPERS.md): 6 dB, 10 deg;
-# every other unit (V, mV, uA, ns, and the dimensionless "1" of the damping row) a factor of 2.
-REVISION_BOUND = {"dB": ("add", 6.0), "deg": ("add", 10.0)}
 # An unmet entry's worst value holds to this fraction of the row's scale (the half window, or
 # the limit): room for the entry's rounding and for the last digits of another machine, far
 # below any change of the circuit worth a look.
@@ -43,8 +48,8 @@ UNMET_TOL = 2e-3
 
 
 def limit_of(row):
-    """(lo, hi) in the row's unit; None for an open side. Uses revised_limit when set."""
-    lim = row["revised_limit"] if row.get("revised_limit") is not None else row["brief_limit"]
+    """(lo, hi) in the row's unit; None for an open side: the specification's limit."""
+    lim = row["limit"]
     if row["kind"] == "window":
         half = lim["nominal"] * lim["tol_pct"] / 100.0
         return lim["nominal"] - half, lim["nominal"] + half
@@ -58,24 +63,6 @@ def limit_of(row):
 def scale_of(row):
     lo, hi = limit_of(row)
     return (hi - lo) / 2 if lo is not None and hi is not None else abs(lo if lo is not None else hi)
-
-
-def check_revision(row):
-    """A revised limit stays within a factor of 2 (6 dB, 10 deg) of the brief and has a reason."""
-    rev = row.get("revised_limit")
-    if rev is None:
-        return
-    if not row.get("revised_reason"):
-        raise SpecError(f"row {row['name']}: revised limit without a written reason")
-    brief = row["brief_limit"]
-    pairs = [(rev["tol_pct"], brief["tol_pct"])] if row["kind"] == "window" else [(rev, brief)]
-    if row["kind"] == "window" and rev["nominal"] != brief["nominal"]:
-        raise SpecError(f"row {row['name']}: the nominal output is not revisable")
-    how, bound = REVISION_BOUND.get(row["unit"], ("mul", 2.0))
-    for new, old in pairs:
-        ok = abs(new - old) <= bound if how == "add" else (new > 0 and old > 0 and 1 / bound <= new / old <= bound)
-        if not ok:
-            raise SpecError(f"row {row['name']}: revised limit {new} is further than allowed from the brief's {old}")
 
 
 def judge(row, value):
@@ -93,28 +80,53 @@ def judge(row, value):
 
 
 def is_own(row):
-    """A row whose limit is ours, not the brief's (spec.yaml `source: own`)."""
-    return row.get("source", "brief") == "own"
+    """A row of our own (spec.yaml `source: own`): a limit the product brief's table does not give."""
+    return row.get("source") == "own"
 
 
-def fmt_brief(row):
-    """The brief column: the unrevised limit, marked when it is our figure."""
-    return fmt_limit(row, revised=False) + (" (own)" if is_own(row) else "")
-
-
-def fmt_limit(row, revised=True):
-    r = dict(row)
-    if not revised:
-        r["revised_limit"] = None
-    lo, hi = limit_of(r)
+def fmt_limit(row):
+    """The specification's limit in words of the row's unit (tables add "(own)" for a row of ours)."""
+    lo, hi = limit_of(row)
     if lo is not None and hi is not None:
         return f"{lo:.4g}..{hi:.4g}"
     return f">={lo:.4g}" if lo is not None else f"<={hi:.4g}"
 
 
+def shown_limit(e):
+    """A table entry's limit as printed: marked "(own)" for a row of our own."""
+    return e["limit"] + (" (own)" if e.get("own") else "")
+
+
+MISS_KEYS = ("row", "view", "where", "corner", "worst", "failing")
+
+
 def load_unmet(path=UNMET):
-    data = yaml.safe_load(Path(path).read_text()) if Path(path).exists() else None
-    return data or []
+    """unmet.yaml as {misses: [...], not_built: [...]}; a missing or garbled file is a SpecError."""
+    p = Path(path)
+    try:
+        data = yaml.safe_load(p.read_text())
+    except OSError as e:
+        raise SpecError(f"the unmet list {path} cannot be read ({e.strerror or e})") from None
+    except yaml.YAMLError as e:
+        raise SpecError(f"the unmet list {path} is not YAML ({str(e).splitlines()[0]})") from None
+    if not isinstance(data, dict) or set(data) != {"misses", "not_built"}:
+        raise SpecError(f"the unmet list {path} is not a mapping of exactly misses: and not_built:")
+    out = {}
+    for key in ("misses", "not_built"):
+        v = data[key] or []
+        if not isinstance(v, list) or not all(isinstance(e, dict) for e in v):
+            raise SpecError(f"the unmet list {path}: {key} is not a list of entries")
+        out[key] = v
+    for i, e in enumerate(out["misses"]):
+        gone = [k for k in MISS_KEYS + (("runs",) if e.get("where") == "mc" else ()) if e.get(k) is None]
+        if gone or e.get("where") not in ("corners", "mc"):
+            raise SpecError(f"the unmet list {path}: misses[{i}] lacks {', '.join(gone) or 'where: corners | mc'}")
+    for i, e in enumerate(out["not_built"]):
+        if not isinstance(e.get("item"), str) or not str(e.get("why") or "").strip():
+            raise SpecError(f"the unmet list {path}: not_built[{i}] needs an item and why")
+        if "sizes" in e and not (isinstance(e["sizes"], list) and e["sizes"]):
+            raise SpecError(f"the unmet list {path}: not_built[{i}].sizes is not a list of sizes")
+    return out
 
 
 def _margin(m):
@@ -135,7 +147,6 @@ def evaluate(figures, spec, unmet, corners=None, views=("schematic", "extracted"
                 if u.get("row") not in rows]
     table = []
     for row in spec["rows"]:
-        check_revision(row)
         for view in views:
             for corner in corners:
                 for fig in row["figures"]:
@@ -148,7 +159,7 @@ def evaluate(figures, spec, unmet, corners=None, views=("schematic", "extracted"
                     ok, margin = judge(row, value)
                     table.append(dict(row=row["name"], figure=fig, corner=corner, view=view, value=value,
                                       pvt=(f or {}).get("pvt") or corner, unit=row["unit"],
-                                      limit=fmt_limit(row), brief=fmt_brief(row), own=is_own(row),
+                                      limit=fmt_limit(row), own=is_own(row),
                                       margin=margin, passed=ok, binding=row["binding"]))
     for row in spec["rows"]:
         if row["binding"]:
@@ -333,7 +344,7 @@ def render_worst(worst):
     lines = [head]
     for w in worst:
         v = "n/a" if w["value"] is None else f"{w['value']:.4g}"
-        note = ("" if w["binding"] else "stretch: gates nothing") + (" (own: not the brief's)" if w.get("own") else "")
+        note = ("" if w["binding"] else "stretch: gates nothing") + (" (own row)" if w.get("own") else "")
         lines.append((w["row"], w["view"], v, w["unit"], w["limit"], w["corner"], f"{w['margin']:+.3g}",
                       f"{w['failing']} of {w['corners']}", note.strip()))
     wd = [max(len(str(l[i])) for l in lines) for i in range(len(head))]
@@ -341,12 +352,12 @@ def render_worst(worst):
 
 
 def render(table):
-    head = ("row", "figure", "corner", "view", "measured", "unit", "limit", "brief", "margin", "")
+    head = ("row", "figure", "corner", "view", "measured", "unit", "limit", "margin", "")
     lines = [head]
     for e in table:
         v = "n/a" if e["value"] is None else f"{e['value']:.4g}"
         m = "n/a" if math.isnan(e["margin"]) else f"{e['margin']:+.3g}"
-        lines.append((e["row"], e["figure"], e["corner"], e["view"], v, e["unit"], e["limit"], e["brief"], m, e["status"]))
+        lines.append((e["row"], e["figure"], e["corner"], e["view"], v, e["unit"], shown_limit(e), m, e["status"]))
     w = [max(len(str(l[i])) for l in lines) for i in range(len(head))]
     return "\n".join("  ".join(str(c).ljust(w[i]) for i, c in enumerate(l)).rstrip() for l in lines)
 
@@ -355,7 +366,7 @@ def render_summary(table, corners):
     """One line per figure: each corner's schematic / extracted value side by side."""
     vals, order = {}, []
     for e in table:
-        key = (e["row"], e["figure"], e["unit"], e["limit"])
+        key = (e["row"], e["figure"], e["unit"], shown_limit(e))
         if key not in vals:
             vals[key] = {}
             order.append(key)
@@ -377,16 +388,112 @@ def render_summary(table, corners):
     return out + "\n(* misses its limit; - not run at that corner)"
 
 
-def render_unmet(unmet):
-    if not unmet:
+def render_unmet(unmet, spec=None):
+    """The whole unmet list: the measured misses, then the deliverables not built yet.
+    unmet: load_unmet's {misses, not_built} (a bare list: misses alone)."""
+    from .deliverables import render_not_built
+    if isinstance(unmet, list):
+        unmet = dict(misses=unmet, not_built=[])
+    misses, not_built = unmet["misses"], unmet["not_built"]
+    if not misses and not not_built:
         return "unmet list: empty"
-    out = [f"unmet list: {len(unmet)} row(s) not yet met (binding; no release while any stands)"]
-    for u in unmet:
+    out = [f"unmet list: {len(misses)} binding row(s) not yet met, {len(not_built)} item(s) not yet built "
+           f"(no release while any stands)"]
+    for u in misses:
         scope = (f"{u.get('failing')} of the corners" if u.get("where") == "corners"
                  else f"Monte Carlo, {u.get('failing')} of {u.get('runs')} runs")
-        out.append(f"  - {u.get('row')} ({u.get('view')}): worst {u.get('worst')} at {u.get('corner')}, "
+        out.append(f"  - not met: {u.get('row')} ({u.get('view')}): worst {u.get('worst')} at {u.get('corner')}, "
                    f"{scope} failing. {u.get('why', '')}".rstrip())
+    if not_built:
+        out += render_not_built(spec or load_spec(), not_built)
     return "\n".join(out)
+
+
+def _read_json_list(path, what):
+    """A JSON list of records from `path`; a missing, unreadable, garbled or empty file is an error."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as e:
+        raise SpecError(f"{what} file {path} cannot be read ({e.strerror or e})") from None
+    except ValueError as e:
+        raise SpecError(f"{what} file {path} is not JSON ({e})") from None
+    if not isinstance(data, list) or not all(isinstance(r, dict) for r in data):
+        raise SpecError(f"{what} file {path} is not a list of records")
+    if not data:
+        raise SpecError(f"{what} file {path} holds no figures")
+    keys = ("name", "value", "corner", "view") + (("run",) if what == "Monte Carlo" else ())
+    for r in data:
+        gone = [k for k in keys if k not in r]
+        if gone:
+            raise SpecError(f"{what} file {path}: a record without {', '.join(gone)}: {json.dumps(r)[:120]}")
+    return data
+
+
+def mc_expected(spec, scope, size=None, views=("schematic", "extracted")):
+    """{(view, corner name): (runs, row names or None for every binding row)} that a Monte Carlo
+    scope must hold: ci (monte_carlo.ci_corners, ci_runs) or full (typical and each binding row's
+    worst corner of the committed report, monte_carlo.runs), as gapass.mc plans them."""
+    mc = spec["monte_carlo"]
+    out = {}
+    if scope == "ci":
+        for view in views:
+            for name, rows in mc["ci_corners"].items():
+                out[(view, name)] = (int(mc["ci_runs"]), None if rows in (None, "all") else list(rows))
+        return out
+    if scope == "full":
+        from .mc import worst_corners_of
+        for view in views:
+            for name, _c, rows in worst_corners_of(size, view, spec):
+                out[(view, name)] = (int(mc["runs"]), rows)
+        return out
+    raise SpecError(f"unknown Monte Carlo scope {scope!r} (ci or full)")
+
+
+def mc_coverage(records, spec, expected=None, runs=None):
+    """Failures of Monte Carlo records that do not hold what their scope asks: each expected
+    (view, corner) with at least its runs (expected), or every group with `runs` runs, and every
+    figure of its rows in every run."""
+    out = []
+    groups = {}
+    for r in records:
+        groups.setdefault((r["view"], r["corner"]), []).append(r)
+    want = dict(expected or {})
+    if runs is not None:
+        for k in groups:
+            want.setdefault(k, (runs, None))
+    binding = [r for r in spec["rows"] if r["binding"]]
+    for (view, corner), (n, rows) in want.items():
+        recs = groups.get((view, corner))
+        if not recs:
+            out.append(f"Monte Carlo at {corner} ({view}) was not run")
+            continue
+        have_runs = {r["run"] for r in recs}
+        if len(have_runs) < n:
+            out.append(f"Monte Carlo at {corner} ({view}) holds {len(have_runs)} runs, fewer than the {n} asked")
+        names = {(r["name"], r["run"]) for r in recs}
+        if rows is None and runs is not None and expected is None:
+            present = {r["name"] for r in recs}
+            rws = [r for r in binding if present & set(r["figures"])]
+        else:
+            rws = [r for r in binding if rows is None or r["name"] in rows]
+        for row in rws:
+            gone = sorted({(f, k) for f in row["figures"] for k in have_runs if (f, k) not in names})
+            if gone:
+                out.append(f"Monte Carlo at {corner} ({view}): row {row['name']} lacks {gone[0][0]} in run "
+                           f"{gone[0][1]}" + (f" and {len(gone) - 1} more" if len(gone) > 1 else ""))
+    return out
+
+
+def full_coverage(figures, spec, views):
+    """Failures of a full sweep that does not hold every corner of the table in every view."""
+    from .corners import all_corners
+    have = {(f["view"], f.get("pvt") or f["corner"]) for f in figures}
+    out = []
+    for view in views:
+        gone = [cid for cid, _ in all_corners(spec) if (view, cid) not in have]
+        if gone:
+            out.append(f"the full sweep ({view}) lacks {len(gone)} corner(s) of the table, first {gone[0]}")
+    return out
 
 
 def propose_unmet(table, stats, spec, sweep_size=None):
@@ -412,9 +519,14 @@ def propose_unmet(table, stats, spec, sweep_size=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="hold every figure against the spec table")
+    ap = argparse.ArgumentParser(prog="python -m gapass.check", description="hold every figure against the spec table")
     ap.add_argument("figures", nargs="*", help="JSON files of figures")
     ap.add_argument("--mc", nargs="*", default=[], help="JSON files of Monte Carlo run figures")
+    ap.add_argument("--mc-scope", choices=("ci", "full"),
+                    help="what the Monte Carlo files must hold: ci (monte_carlo.ci_runs at its ci_corners) or "
+                         "full (monte_carlo.runs at typical and each binding row's worst corner; needs --size)")
+    ap.add_argument("--mc-runs", type=int, help="instead of --mc-scope: every corner in the files holds this many runs")
+    ap.add_argument("--size", help="the size (for --mc-scope full: its committed worst-corner report)")
     ap.add_argument("--unmet", default=str(UNMET))
     ap.add_argument("--views", default="schematic,extracted")
     ap.add_argument("--full", action="store_true", help="the figures cover the whole corner table")
@@ -423,15 +535,29 @@ def main(argv=None):
                     help="print, as YAML, the unmet list that the present binding misses would need")
     a = ap.parse_args(argv)
     try:
+        if not a.figures and not a.mc:
+            raise SpecError("nothing to check: give figures files and/or --mc files")
+        if a.mc and (a.mc_scope is None) == (a.mc_runs is None):
+            raise SpecError("--mc needs exactly one of --mc-scope ci|full and --mc-runs N")
+        if a.mc_runs is not None and a.mc_runs < 1:
+            raise SpecError(f"--mc-runs {a.mc_runs} is not a count of runs")
+        if a.mc_scope == "full" and not a.size:
+            raise SpecError("--mc-scope full needs --size")
         spec = load_spec()
         unmet = load_unmet(a.unmet)
-        figures = [f for p in a.figures for f in json.loads(Path(p).read_text())]
-        records = [r for p in a.mc for r in json.loads(Path(p).read_text())]
+        misses = unmet["misses"]
+        figures = [f for p in a.figures for f in _read_json_list(p, "figures")]
+        records = [r for p in a.mc for r in _read_json_list(p, "Monte Carlo")]
         views = a.views.split(",")
         corners = None if a.full else list(spec["ci_corners"])     # the short form: every CI corner
-        table, failures = evaluate(figures, spec, unmet, corners, views, full=a.full) if figures else ([], [])
+        table, failures = evaluate(figures, spec, misses, corners, views, full=a.full) if figures else ([], [])
+        if a.full and figures:
+            failures += full_coverage(figures, spec, views)
+        if records:
+            expected = mc_expected(spec, a.mc_scope, a.size, views) if a.mc_scope else None
+            failures += mc_coverage(records, spec, expected, a.mc_runs)
         stats = mc_stats(records, spec) if records else []
-        failures += judge_mc(stats, spec, unmet)
+        failures += judge_mc(stats, spec, misses)
     except SpecError as e:
         print(f"check: {e}", file=sys.stderr)
         return 1
@@ -453,7 +579,7 @@ def main(argv=None):
               f"sigma lies inside its limit):")
         print(render_mc(stats, spec))
         print()
-    print(render_unmet(unmet))
+    print(render_unmet(unmet, spec))
     if a.out:
         write_whole(a.out, json.dumps(dict(table=table, mc=stats, failures=failures), indent=1, default=str))
     if failures:

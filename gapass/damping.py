@@ -224,8 +224,10 @@ def ring_lines(steps, t0=RING_T0, rise=RING_RISE, t_stop=RING_T0 + RING_RISE + R
 
 def _pencil(y, dt, order, svd):
     """Modes (s, complex amplitude at the first sample) of an order-`order` matrix pencil on the
-    samples y (Hua and Sarkar, IEEE Trans. ASSP 1990): the signal subspace from the SVD of the
-    Hankel matrix, its shift invariance gives the poles, least squares the amplitudes."""
+    samples y (Y. Hua and T. K. Sarkar, "Matrix pencil method for estimating parameters of
+    exponentially damped/undamped sinusoids in noise", IEEE Trans. ASSP 38, 1990): the signal
+    subspace from the SVD of the Hankel matrix, its shift invariance gives the poles, least squares
+    the amplitudes."""
     v = svd[:order].T
     zk = np.linalg.eigvals(np.linalg.pinv(v[:-1]) @ v[1:])
     vander = np.vander(zk, len(y), increasing=True).T

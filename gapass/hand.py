@@ -1,5 +1,6 @@
 """Hand analysis as code: the regulator's figures from first-order formulas over ngspice operating
-points, each printed beside an independent simulation and held to a band (issue 6, item 1).
+points, each printed beside an independent simulation and held to a band (the product brief,
+Requirements item 1: hand analysis as code).
 
     python -m gapass.hand --size dll-2mA --out build/dll-2mA/hand.txt      (make hand)
     python -m gapass.hand --inputs hand.json --out x.txt [--plant KEY=FACTOR]   (no ngspice)
@@ -19,7 +20,9 @@ hold by construction. So every formula that needs an overdrive for a gm (paper e
 2 Id/gm, and gm itself comes from the .op. Vgs - Vth is used where the square law is meant: the pass
 device in triode at dropout (strong inversion, Vsg - |Vth| 0.3-0.5 V).
 
-Names, paper (reference 000, Patil and Kulkarni) against ours (gapass/cells/ea.py, gapass/ldo.py):
+Names, paper (the reference paper, "Design of Low Voltage Low Dropout Regulator" by Patil and
+Kulkarni, section CIRCUIT REALIZATION AND SIMULATION RESULTS, its M_EA1-M_EA9 and eq. (1)) against
+ours (gapass/cells/ea.py, gapass/ldo.py):
 
     paper            ours                      role
     M_EA1, M_EA2     EA1 (gate VREF), EA2 (fb) NMOS input pair: gm2, Vov2 = 2 Id2/gm2

@@ -64,7 +64,7 @@ R_MC_COPIES = 200      # rhigh segments drawn at once for their mismatch sigma
 
 def corners(spec):
     """The corners of the hand analysis: spec.yaml's typical, and at the hottest temperature of its
-    corner table (125 C) those the brief names for dropout (slow-hot: mos_ss; fs beside it), the
+    corner table (125 C) those for dropout (slow-hot: mos_ss, the slowest pass; fs beside it), the
     temperature coefficient (typical) and the leakage (mos_ff, VIN max). Resistors and caps typical
     throughout."""
     typ = {k: v for k, v in spec["ci_corners"]["typical"].items() if k != "why"}

@@ -588,7 +588,7 @@ def build_gds(size, out_path, fault=None):
 
 
 def report(size, w, h, blocks):
-    """The layout's figures for reports/<size>/layout.yaml (area is a stretch row of the brief)."""
+    """The layout's figures for reports/<size>/layout.yaml (area is a stretch row of the specification)."""
     lines = [f"# {size}: the layout's outline and blocks (`make layout` writes it into the build folder, `make corners` here; um)",
              f"size: {size}", f"width: {w}", f"height: {h}", f"area_um2: {round(w * h, 1)}",
              f"aspect: {round(max(w, h) / min(w, h), 3)}", "blocks:"]

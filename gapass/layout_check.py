@@ -1,5 +1,7 @@
-"""Two layout checks on the GDS (issue 7, items 4 and 6), read with klayout.db on the flattened top
-cell, each printing one line per finding and exiting 1 on any:
+"""Two layout checks on the GDS (the product brief: Acceptance, the check that finds the guard ring
+around the EA and the dummy ring around the pass array; Requirements item 4, straps sized for
+current density), read with klayout.db on the flattened top cell, each printing one line per
+finding and exiting 1 on any:
 
     python -m gapass.layout_check rings  --gds G --size SIZE
     python -m gapass.layout_check straps --gds G --size SIZE --straps S.json

@@ -37,16 +37,16 @@ class Ldo:
         # PSRR feed-forward: CY makes the EA's pull-up mirror node ea_y lag VIN ripple, so the
         # pull-up EA6 supplies from VIN the current that moves the gate (with Cc and the pass
         # Cgd) along with VIN; without it the EA must source it and PSRR at 100 kHz falls
-        # to the loop gain there (38 dB at slow_hot, 45.6 dB with it).
+        # to the loop gain there (design.yaml `cy` has the figures and their runs).
         devs += CapUnit(p["cy"]).devices("CY", "ea_y", "VSS", "cy")
         # Feed-forward: Cff across the top divider segments (fb on its top plate, TopMetal1, the
         # plate with the least capacitance to substrate). With Rt, Rb the top and bottom divider
         # it adds a left-half-plane zero at 1/(2 pi Rt Cff) and a pole at 1/(2 pi (Rt||Rb) Cff),
-        # an octave apart at n_top = n_bottom: up to 19 deg of phase lead. 14x14 um (0.30 pF) with
-        # Rt = 26 kohm puts the zero at ~20 MHz and the pole at ~41 MHz: ~12-16 deg of lead at the
-        # 8-17 MHz crossover. It also keeps fb's wiring capacitance to substrate from forming a
-        # pole with the divider (that cost ~2 deg extracted). At 100 kHz |Z| ~ 5 Mohm against
-        # 26 kohm: DC and PSRR figures keep their values.
+        # an octave apart at n_top = n_bottom: up to 19 deg of phase lead (the pole twice the
+        # zero: Rt || Rb = Rt / 2), placed around the loop's crossover. It also keeps fb's wiring
+        # capacitance to substrate from forming a pole with the divider. At 100 kHz Cff's
+        # impedance is some hundred times Rt, so the DC and PSRR figures keep their values
+        # (design.yaml `cff` has the figures and their runs).
         devs += CapUnit(p["cff"]).devices("CFF", "fb", "VOUT", "cff")
         return devs
 

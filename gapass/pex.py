@@ -2,9 +2,10 @@
 keeps the coupling capacitance.
 
 Why two extractions joined: Magic's resistance path (`extresist`, then `ext2spice extresist on`)
-adds each coupling capacitor to both nets' capacitance to substrate (resis/ResReadExt.c; upstream
-Magic issue 550), so its netlist keeps few net-to-net capacitors (17 of about 150 on dll-2mA; the
-pass gates' 15 fF to VOUT became capacitance to ground). One Magic run therefore writes
+adds each coupling capacitor to both nets' capacitance to substrate (resis/ResReadExt.c; Magic's
+bug report "`extresist` converts coupling capacitance to substrate capacitance and can double-count
+preserved coupling caps"), so its netlist keeps few net-to-net capacitors (17 of about 150 on
+dll-2mA; the pass gates' 15 fF to VOUT became capacitance to ground). One Magic run therefore writes
   (a) the capacitance-only extraction (`extract all`, `ext2spice`, cthresh 0, no extresist): the
       reference, written in stable form as <top>.conly.spice, and
   (b) the extresist netlist (`extract do resistance`, `extresist`, `ext2spice extresist on`),

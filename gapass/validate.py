@@ -29,8 +29,7 @@ from .netlist import MODEL
 COUNTS = {"n_pass", "ng", "m", "k", "n_top", "n_bottom"}   # whole numbers, at least 1
 LENGTHS = {"w", "l"}                                       # micrometres, positive
 KINDS = ("window", "max", "min")
-SOURCES = ("brief", "own")   # a row's limit: the brief's figure, or ours (spec.yaml's head comment)
-OWN_WORDS = "not from the brief"
+SOURCES = ("own",)   # a row's `source`: absent for the product brief's table, `own` for ours
 EPS = 1e-6   # um, far below the 5 nm grid: a size equal to the kit's minimum passes despite rounding
 
 
@@ -143,17 +142,14 @@ def validate_spec(spec, path):
         unit = c.get(row, "unit", where)
         if not isinstance(unit, str) or unit not in units:
             c.fail(f"{where}.unit", f"{unit!r} is not a key of units ({', '.join(units)})")
-        _limit(c, row, "brief_limit", kind, where)
-        if row.get("revised_limit") is not None:
-            _limit(c, row, "revised_limit", kind, where)
+        _limit(c, row, "limit", kind, where)
+        for k in ("brief_limit", "revised_limit", "revised_reason"):
+            if k in row:      # a limit is the specification's and never revised: one key, `limit`
+                c.fail(f"{where}.{k}", "not a key of a row: its limit is `limit`, and it is never revised")
         if not isinstance(c.get(row, "binding", where), bool):
             c.fail(f"{where}.binding", f"{row['binding']!r} is not true or false")
-        source = row.get("source", "brief")
-        if source not in SOURCES:
-            c.fail(f"{where}.source", f"{source!r} is not one of {', '.join(SOURCES)}")
-        # a figure of our own is never printed as the brief's: its row says so in words
-        if source == "own" and OWN_WORDS not in " ".join(str(row.get("what", "")).split()):
-            c.fail(f"{where}.what", f"a row of our own (source: own) says '{OWN_WORDS}'")
+        if "source" in row and row["source"] not in SOURCES:
+            c.fail(f"{where}.source", f"{row['source']!r} is not one of {', '.join(SOURCES)} (or absent)")
         for k in ("freq_hz", "rise_s"):      # bench settings some rows carry
             if k in row:
                 c.get(row, k, where, "pos")
@@ -202,6 +198,11 @@ def validate_spec(spec, path):
                 c.fail(f"{where}.{kind}", f"{v!r} is not in corner_table.{kind} "
                                           f"({', '.join(map(str, table[kind]))})")
     _current_density(c, spec)
+    from .deliverables import items
+    try:
+        items(spec)
+    except SpecError as e:
+        c.fail("", str(e).removeprefix("spec.yaml: "))
 
 
 K_B = 8.617333262e-5   # eV/K

@@ -3,8 +3,8 @@ rewritten in an extractor's style (other port order, other device and node names
 net split into subnodes by milliohm resistors, the Miller capacitor on its own subnode) must give
 the schematic's figures to the simulator's precision. (rhigh bodies stay on VSS here: floating
 them, as Magic does, removes their substrate capacitance and moved PM by about 0.06 deg.) The
-hand-made extracted-style case in tests/cases (floating bodies, real parasitics) must run through
-every bench with agreeing cross-checks."""
+extracted-style case written for the tests in tests/cases (not Magic's output; floating bodies,
+real parasitics) must run through every bench with agreeing cross-checks."""
 import math
 from pathlib import Path
 

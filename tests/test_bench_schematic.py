@@ -167,8 +167,9 @@ def test_crosscheck_catches_max_for_min_and_other_misreadings(bench_run):
             psrr_planted.append(corner)
             assert caught(figures, "psrr_100k", corner, best)
             assert caught(figures, "psrr_100k_oct", corner, best)
-        # where every band is flat (the redesign of issue 6: PSRR set by the DC line sensitivity up to
-        # the band edge at every CI corner), the reading a max-for-min bench would give on a band
+        # where every band is flat (the design since 8bc72dd: PSRR set by the DC line sensitivity up
+        # to the band edge at every CI corner, the PSRR bands `make` reads there; 2026-12-17, date of
+        # the commit that wrote it, 9c83049), the reading a max-for-min bench would give on a band
         # spreading 1.5 dB is planted instead: the cross-check must still catch it
         elif corner == "typical" and not psrr_planted:
             psrr_planted.append(corner)

@@ -70,7 +70,7 @@ def test_ci_monte_carlo_ran_at_its_corners_with_fixed_runs():
 def test_kelvin_sense_extracted_load_regulation_within_0p2_mv_of_the_schematic():
     """The divider taps VOUT at the port by a line that carries no load current (the pass array's
     sense line): the load current's drop along the straps stays inside the loop, so the extracted
-    view regulates as well as the schematic, at every CI corner (issue 7: within 0.2 mV)."""
+    view regulates as well as the schematic, at every CI corner (within 0.2 mV, this test's bound)."""
     figs = {(f["name"], f["corner"], f["view"]): f for f in load("figures.json")}
     for corner in spec["ci_corners"]:
         sch = figs[("load_regulation", corner, "schematic")]

@@ -1,4 +1,4 @@
-"""Leaf cells of issue 7 on their own (the PCell library only, no DRC/LVS run): the guard ring is a
+"""The layout's leaf cells on their own (the PCell library only, no DRC/LVS run): the guard ring is a
 closed tap loop with its ties as pins; the EA and its bias come as one block inside a substrate
 ring with the PMOS inside an N-well ring; matched groups keep their order and one orientation;
 the dummies are in the schematic of record, tied off the way the kit's LVS can match."""

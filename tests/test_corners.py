@@ -63,7 +63,7 @@ def test_report_limits_are_the_spec_tables(size):
 def test_ci_monte_carlo_runs_at_typical_and_at_vouts_worst_corner(size):
     mc = spec["monte_carlo"]
     assert mc["ci_corners"]["typical"] == "all"
-    assert mc["runs"] == 500 and mc["ci_runs"] == 40     # the brief: CI 40, make mc 500
+    assert mc["runs"] == 500 and mc["ci_runs"] == 40     # the product brief (Requirements, 5): 40, 500
     for r in load_report(size)["rows"]:
         if r["row"] == "vout":
             name = ci_ids[r["corner"]]
@@ -101,3 +101,28 @@ def test_transients_run_where_the_data_names():
     figs.append(dict(name="iq", value=0.5, corner="c2", view="schematic"))       # the other view
     got = transient_corners(figs, "extracted")
     assert got == ["c0", "c3"]
+
+
+def quotes(text, value):
+    """Whether text holds value as written to its own last digit (0.9046 for 0.90457)."""
+    for m in re.finditer(r"(?<![\w.])-?\d+(?:\.(\d+))?", text):
+        digits = len(m[1] or "")
+        if abs(float(m[0]) - value) <= 0.5 * 10 ** -digits + 1e-12:
+            return True
+    return False
+
+
+def test_every_ci_corners_reason_quotes_the_committed_report():
+    """A CI corner's reason is what the committed report measured there: each binding row whose
+    worst corner (of either view) it is has its worst value quoted in the reason."""
+    rep = load_report(next(k for k, v in spec["sizes"].items() if v.get("default")))
+    for r in rep["rows"]:
+        if r["binding"] and r["corner"] in ci_ids:
+            why = spec["ci_corners"][ci_ids[r["corner"]]]["why"]
+            assert quotes(why, r["value"]), (ci_ids[r["corner"]], r["row"], r["view"], r["value"], why)
+
+
+def test_quotes_reads_a_figure_to_its_last_digit():
+    assert quotes("VOUT 0.9046 / 0.9044 V", 0.90457) and quotes("48.39 deg", 48.388)
+    assert not quotes("VOUT 0.9046 V", 0.90439) and not quotes("52.3 deg", 48.388)
+    assert not quotes("1.32 V", 132.0)

@@ -157,7 +157,8 @@ IMAX = SPEC["sizes"][SIZE]["imax"] * 1e3
 
 def test_limits_are_spec_yaml(tmp_path):
     """The check's limits are spec.yaml's kit figures times its derating factor, which is Black's
-    factor from 105 C to the hottest corner; the kit's figures are the process spec's (2.15)."""
+    factor from 105 C to the hottest corner; the kit's figures are those of the kit's process
+    specification (SG13G2 Process Specification), section 2.15."""
     cd = yaml.safe_load((ROOT / "spec.yaml").read_text())["current_density"]
     f = cd["derating"]["factor"]
     assert LIM.factor == f == 0.50

@@ -112,7 +112,8 @@ def test_tian_and_middlebrook_agree_on_the_toys(case, tmp_path):
 
 def test_tian_formula_on_a_random_unilateral_break():
     """The algebra alone: a break between a driver (current K v_p + Ys v_ea into the probe side) and a
-    load Yl; both injections solved by hand. T must be K / (Ys + Yl), and Middlebrook agrees."""
+    load Yl; both injections solved from the two node equations (np.linalg.solve). T must be
+    K / (Ys + Yl), and Middlebrook agrees."""
     rng = np.random.default_rng(7)
     for _ in range(20):
         k, ys, yl = rng.normal(size=3) + 1j * rng.normal(size=3)

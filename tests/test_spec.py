@@ -1,10 +1,11 @@
-"""The spec table against the brief, and the limits and corners the checks use against the table."""
+"""The spec table against the product brief's table, and the limits and corners the checks use
+against spec.yaml."""
 import re
 from pathlib import Path
 
 import pytest
 
-from gapass.check import check_revision, limit_of
+from gapass.check import fmt_limit, is_own, limit_of, shown_limit
 from gapass.design import ROOT, SpecError, load_spec
 
 BRIEF = ROOT.parent / "shared" / "reference" / "brief.md"
@@ -13,48 +14,49 @@ rows = {r["name"]: r for r in spec["rows"]}
 
 
 def brief_text():
-    assert BRIEF.exists(), f"the brief is not at {BRIEF}"
+    assert BRIEF.exists(), f"the product brief is not at {BRIEF}"
     return BRIEF.read_text()
 
 
 def test_binding_rows_match_brief():
     t = brief_text()
     m = re.search(r"VOUT ([\d.]+) V ±(\d+)%", t)
-    assert rows["vout"]["brief_limit"] == {"nominal": float(m[1]), "tol_pct": float(m[2])}
-    assert rows["dropout"]["brief_limit"] == float(re.search(r"dropout ≤(\d+) mV at Imax", t)[1])
-    assert rows["iq"]["brief_limit"] == float(re.search(r"IQ ≤(\d+) µA", t)[1])
-    assert rows["load_regulation"]["brief_limit"] == float(re.search(r"load regulation ≤(\d+) mV", t)[1])
-    assert rows["psrr_100k"]["brief_limit"] == float(re.search(r"PSRR ≥(\d+) dB up to 100 kHz", t)[1])
+    assert rows["vout"]["limit"] == {"nominal": float(m[1]), "tol_pct": float(m[2])}
+    assert rows["dropout"]["limit"] == float(re.search(r"dropout ≤(\d+) mV at Imax", t)[1])
+    assert rows["iq"]["limit"] == float(re.search(r"IQ ≤(\d+) µA", t)[1])
+    assert rows["load_regulation"]["limit"] == float(re.search(r"load regulation ≤(\d+) mV", t)[1])
+    assert rows["psrr_100k"]["limit"] == float(re.search(r"PSRR ≥(\d+) dB up to 100 kHz", t)[1])
     pm = float(re.search(r"phase margin ≥(\d+)°", t)[1])
-    assert rows["pm_noload"]["brief_limit"] == pm and rows["pm_imax"]["brief_limit"] == pm
-    assert rows["step_undershoot"]["brief_limit"] == float(re.search(r"step undershoot ≤(\d+) mV", t)[1])
+    assert rows["pm_noload"]["limit"] == pm and rows["pm_imax"]["limit"] == pm
+    assert rows["step_undershoot"]["limit"] == float(re.search(r"step undershoot ≤(\d+) mV", t)[1])
     assert rows["psrr_100k"]["freq_hz"] == float(re.search(r"PSRR ≥\d+ dB up to (\d+) kHz", t)[1]) * 1e3
     assert rows["step_undershoot"]["rise_s"] == pytest.approx(float(re.search(r"load step from 0 to Imax in (\d+) ns", t)[1]) * 1e-9)
     binding = re.search(r"Binding rows.*?\n\n", t, re.S)[0]
-    # six lines in the brief; phase margin is one line for two conditions, so two rows here
+    # six lines in the product brief's table; phase margin is one line for two conditions, so two rows here
     assert binding.count("\n- ") == 6
-    assert sorted(r["name"] for r in spec["rows"] if r["binding"] and r.get("source", "brief") == "brief") == sorted(
+    assert sorted(r["name"] for r in spec["rows"] if r["binding"] and "source" not in r) == sorted(
         ["vout", "dropout", "iq", "load_regulation", "psrr_100k", "pm_noload", "pm_imax"])
     assert not rows["step_undershoot"]["binding"]
 
 
 def test_own_rows_are_marked_and_hold_our_figures():
-    """The stability rows of our own (issue 6): marked `source: own`, saying so in words, binding,
-    with our figures as their limits; every other row is the brief's."""
+    """The stability rows of our own: marked `source: own`, binding, with our figures as their
+    limits, printed "(own)" beside them; every other row has no `source` (the product brief's table)."""
     own = {n: r for n, r in rows.items() if r.get("source") == "own"}
     assert set(own) == {"gm_noload", "gm_imax", "damping"}
-    assert all(r.get("source", "brief") in ("brief", "own") for r in rows.values())
+    assert all(r.get("source", "own") == "own" for r in rows.values())
     for r in own.values():
-        assert r["binding"] and r["kind"] == "min" and r["revised_limit"] is None
-        assert "not from the brief" in " ".join(r["what"].split())
+        assert r["binding"] and r["kind"] == "min"
+        assert shown_limit(dict(limit=fmt_limit(r), own=is_own(r))).endswith(" (own)")
+    assert not any(is_own(r) for n, r in rows.items() if n not in own)
     # gain margin: one row per load, as pm_noload / pm_imax
     for load in ("noload", "imax"):
         r = own[f"gm_{load}"]
-        assert r["figures"] == [f"gm_{load}"] and r["unit"] == "dB" and r["brief_limit"] == 10
+        assert r["figures"] == [f"gm_{load}"] and r["unit"] == "dB" and r["limit"] == 10
         assert r["conditions"].split(",")[0] == rows[f"pm_{load}"]["conditions"].split(",")[0]
     d = own["damping"]
     assert d["figures"] == ["damping_noload", "damping_mid", "damping_imax"]
-    assert d["unit"] == "1" and spec["units"]["1"] == 1.0 and d["brief_limit"] == 0.5
+    assert d["unit"] == "1" and spec["units"]["1"] == 1.0 and d["limit"] == 0.5
     # the limits the check uses are these
     assert limit_of(own["gm_noload"]) == limit_of(own["gm_imax"]) == (10.0, None)
     assert limit_of(d) == (0.5, None)
@@ -63,7 +65,7 @@ def test_own_rows_are_marked_and_hold_our_figures():
 def test_limits_used_by_the_check_are_the_table_values():
     for r in spec["rows"]:
         lo, hi = limit_of(r)
-        lim = r["brief_limit"] if r["revised_limit"] is None else r["revised_limit"]
+        lim = r["limit"]
         if r["kind"] == "window":
             assert (lo, hi) == pytest.approx((lim["nominal"] * (1 - lim["tol_pct"] / 100),
                                               lim["nominal"] * (1 + lim["tol_pct"] / 100)))
@@ -77,7 +79,7 @@ def test_sizes_and_supply_match_brief():
     t = brief_text()
     names = re.search(r"Sizes? ?:?.*?(dll-\dmA), (pibank-\dmA), (clocktree-\d+mA)", t, re.S) or \
         re.search(r"sizes: (dll-\dmA), (pibank-\dmA), (clocktree-\d+mA)", t)
-    assert names, "sizes not found in the brief"
+    assert names, "sizes not found in the product brief"
     assert list(spec["sizes"]) == list(names.groups())
     for name, s in spec["sizes"].items():
         assert s["imax"] == pytest.approx(float(re.search(r"(\d+)mA", name)[1]) * 1e-3)
@@ -101,7 +103,7 @@ def test_corner_table_matches_brief_and_kit():
         for kind in ("mos", "res", "cap", "temp_c", "vin"):
             assert c[kind] in spec["corner_table"][kind], (name, kind)
         assert c.get("why"), f"ci corner {name} has no reason written beside it"
-    # the brief: typical and at least two extreme corners (the set itself is chosen from the data:
+    # the product brief: typical and at least two extreme corners (the set itself is chosen from the data:
     # tests/test_corners.py); here it reaches both ends of VIN and of temperature
     assert "typical" in spec["ci_corners"] and len(spec["ci_corners"]) >= 3
     cs = spec["ci_corners"].values()
@@ -110,30 +112,14 @@ def test_corner_table_matches_brief_and_kit():
     assert {min(t), max(t)} <= {c["temp_c"] for c in cs}
 
 
-@pytest.mark.parametrize("row,inside,past", [
-    ("psrr_100k", (34.0, 46.0), (33.9, 46.1)),     # 6 dB either way
-    ("pm_imax", (35.0, 55.0), (34.9, 55.1)),       # 10 deg either way
-    ("iq", (30.0, 120.0), (29.9, 120.1)),          # factor of 2 either way
-    ("dropout", (100.0, 400.0), (99.9, 400.1)),
-    ("gm_imax", (4.0, 16.0), (3.9, 16.1)),         # own rows: the same rule, 6 dB
-    ("damping", (0.25, 1.0), (0.249, 1.001)),      # dimensionless: a factor of 2
-])
-def test_revision_bounds_each_side(row, inside, past):
-    for value in inside:
-        check_revision(dict(rows[row], revised_limit=value, revised_reason="hand analysis"))
-    for value in past:
-        with pytest.raises(SpecError):
-            check_revision(dict(rows[row], revised_limit=value, revised_reason="hand analysis"))
-    with pytest.raises(SpecError):
-        check_revision(dict(rows[row], revised_limit=inside[0], revised_reason=None))
-
-
-def test_revision_bounds_window():
-    r = rows["vout"]
-    for tol in (1.0, 4.0):
-        check_revision(dict(r, revised_limit={"nominal": 0.9, "tol_pct": tol}, revised_reason="x"))
-    for tol in (0.99, 4.01):
-        with pytest.raises(SpecError):
-            check_revision(dict(r, revised_limit={"nominal": 0.9, "tol_pct": tol}, revised_reason="x"))
-    with pytest.raises(SpecError):
-        check_revision(dict(r, revised_limit={"nominal": 0.95, "tol_pct": 2.0}, revised_reason="x"))
+def test_no_row_has_a_revision_path():
+    """A limit never changes: one key, `limit`; the validator refuses the old revision keys."""
+    import copy
+    from gapass.validate import validate_spec
+    for r in spec["rows"]:
+        assert not {"brief_limit", "revised_limit", "revised_reason"} & set(r), r["name"]
+    for key in ("brief_limit", "revised_limit", "revised_reason"):
+        bad = copy.deepcopy(spec)
+        bad["rows"][0][key] = bad["rows"][0]["limit"]
+        with pytest.raises(SpecError, match=key):
+            validate_spec(bad, ROOT / "spec.yaml")

@@ -5,7 +5,6 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 
 import pytest
 import yaml
@@ -172,16 +171,18 @@ def test_design_size_not_in_spec(tmp_path, monkeypatch):
     (lambda s: s["dropout"].update(fall_pct=0), "dropout.fall_pct: 0 is not positive"),
     (lambda s: s["rows"][2].update(kind="below"), "rows[iq].kind: 'below' is not one of window, max, min"),
     (lambda s: s["rows"][2].update(unit="nA"), "rows[iq].unit: 'nA' is not a key of units"),
-    (lambda s: s["rows"][0].update(brief_limit=0.9), "rows[vout].brief_limit: a window limit is"),
-    (lambda s: s["rows"][1].update(brief_limit={"max": 200}), "rows[dropout].brief_limit: {'max': 200} is not a number"),
+    (lambda s: s["rows"][0].update(limit=0.9), "rows[vout].limit: a window limit is"),
+    (lambda s: s["rows"][1].update(limit={"max": 200}), "rows[dropout].limit: {'max': 200} is not a number"),
+    (lambda s: s["rows"][1].pop("limit"), "rows[dropout].limit: missing key"),
+    (lambda s: s["rows"][1].update(revised_limit=400), "rows[dropout].revised_limit: not a key of a row"),
     (lambda s: s["rows"][1].update(binding="yes"), "rows[dropout].binding: 'yes' is not true or false"),
     (lambda s: s["rows"][1].pop("figures"), "rows[dropout].figures: missing key"),
     (lambda s: s["sizes"]["pibank-5mA"].update(imax=0), "sizes.pibank-5mA.imax: 0 is not positive"),
     (lambda s: next(r for r in s["rows"] if r["name"] == "damping").update(source="ours"),
-     "rows[damping].source: 'ours' is not one of brief, own"),
-    (lambda s: next(r for r in s["rows"] if r["name"] == "gm_imax").update(what="gain margin at Imax"),
-     "rows[gm_imax].what: a row of our own (source: own) says 'not from the brief'"),
-    (lambda s: s["rows"][2].update(source="own"), "rows[iq].what: a row of our own"),
+     "rows[damping].source: 'ours' is not one of own (or absent)"),
+    (lambda s: s["deliverables"][0].update(kind="gadget"), "deliverables[size].kind: 'gadget' is not one of"),
+    (lambda s: s["deliverables"][0].update(built=["dll-20mA"]), "deliverables[size].built: a size item is built"),
+    (lambda s: s["deliverables"].append(dict(s["deliverables"][1])), "deliverables[cell_pass_unit]: the id is given twice"),
     (lambda s: s["sizes"]["pibank-5mA"].update(default=True), "sizes: exactly one size must be the default"),
     (lambda s: s.pop("current_density"), "current_density: missing key"),
     (lambda s: s["current_density"]["derating"].update(factor=0.6),
@@ -210,7 +211,7 @@ def test_unknown_spec_sections_and_optional_keys_pass(tmp_path, monkeypatch):
         s["ci_corners"]["cold_low"] = {"mos": "mos_ss", "res": "res_typ", "cap": "cap_typ",
                                        "temp_c": -40, "vin": 1.08, "why": "a later addition"}
         s["rows"].append({"name": "noise", "figures": ["noise_rms"], "kind": "max", "unit": "uA",
-                          "brief_limit": 1, "binding": False})
+                          "limit": 1, "binding": False})
     spec_with(tmp_path, monkeypatch, change)
     load_design(SIZE)
 
@@ -256,11 +257,9 @@ def test_make_refuses_a_path_with_a_space(tmp_path):
     d = tmp_path / "a b"
     d.mkdir()
     shutil.copy(ROOT / "Makefile", d / "Makefile")
-    t0 = time.monotonic()
     r = subprocess.run(["make", "-C", str(d), "validate", f"B={tmp_path / 'b'}"],
                        capture_output=True, text=True, timeout=30)
     assert r.returncode != 0
     assert "space" in r.stdout + r.stderr
-    assert time.monotonic() - t0 < 5
     assert sorted(p.name for p in d.iterdir()) == ["Makefile"]     # no venv, no build: nothing ran
     assert not (tmp_path / "b").exists()

@@ -18,8 +18,3 @@ class DividerSegment:
         (a fault hook: the schematic keeps its length)."""
         (dev,) = self.devices(name, a, b, sub)
         return draw.rhigh(ly, dev.w, dev.l * stretch, name=dev.name.lower())
-
-    def block(self, ly, dev):
-        """One segment on its own (e.g. the nulling resistor Rz): a Block with the netlist device
-        `dev` upright, nets[0] on the top pad, nets[1] on the bottom pad."""
-        return draw.rhigh_block(ly, dev, horizontal=False)

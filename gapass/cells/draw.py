@@ -324,20 +324,6 @@ def rhigh(ly, w, l, name=""):
     return cell, lo, hi
 
 
-def jumper(cell, p, q, up):
-    """Metal1 jumper between two resistor end pads p and q. It runs beyond the outer of the two
-    pads (up=True: above, else below), so it never crosses a resistor body whatever the lengths."""
-    if up:
-        y2 = max(p.y2, q.y2)
-        y1 = y2 - 0.26
-    else:
-        y1 = min(p.y1, q.y1)
-        y2 = y1 + 0.26
-    box(cell, "Metal1", Rect(min(p.x1, q.x1), y1, max(p.x2, q.x2), y2))
-    for r in (p, q):     # legs from the run to each pad (empty when the pad is the outer one)
-        box(cell, "Metal1", Rect(r.x1, min(r.y1, y1), r.x2, max(r.y2, y2)))
-
-
 # --- via stacks -------------------------------------------------------------------------------
 
 def stack(cell, r, lower, upper):
@@ -350,26 +336,6 @@ def stack(cell, r, lower, upper):
         via_array(cell, METALS[k], r)
         if k + 1 < j:
             box(cell, METALS[k + 1], pad)
-
-
-def serpentine(cell, segs, pitch, x0=0.0):
-    """Place straight resistor segments side by side and join them in series with Metal1 jumpers,
-    alternately below and above. segs: (subcell, lo_pad, hi_pad, net_a, net_b) per segment, in
-    chain order (net_b of one is net_a of the next). The first segment has net_a on top.
-    Returns {net: [pad Rect, ...]} in cell coordinates, for the caller to put pins on."""
-    pads = {}
-    prev = None
-    for k, (sub, lo, hi, a, b) in enumerate(segs):
-        x = x0 + k * pitch
-        cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(db.Point(um(x), 0))))
-        lo, hi = lo.moved(x, 0), hi.moved(x, 0)
-        pa, pb = (hi, lo) if k % 2 == 0 else (lo, hi)
-        pads.setdefault(a, []).append(pa)
-        pads.setdefault(b, []).append(pb)
-        if prev is not None:
-            jumper(cell, prev, pa, up=(k % 2 == 0))
-        prev = pb
-    return pads
 
 
 # --- resistor blocks and the wiring weights of the rows (cells/rows.py) ----------------------

@@ -1,4 +1,5 @@
-"""Error amplifier: current-mirror OTA with current splitting, after the reference paper's EA.
+"""Error amplifier: current-mirror OTA with current splitting, after the EA of the reference paper
+("Design of Low Voltage Low Dropout Regulator", section CIRCUIT REALIZATION AND SIMULATION RESULTS).
 
 NMOS input pair (VREF on the X side, FB on the Y side) into PMOS diodes at X and Y. PMOS splitting
 sources in parallel with the diodes take most of the pair's current, so the diodes and the output
@@ -30,7 +31,8 @@ from .dummy import Dummy
 # its 20 um fingers are the row's tallest. The mirrors are adjacent, not interdigitated: at a few
 # um apart a linear gradient is far below their Pelgrom mismatch, and interdigitating them
 # (A B B A, ng 2) made the row ~30 um longer, which cost the extracted view ~2 deg of no-load PM in
-# the wiring of ea_x, fb and the gate (measured, issue 7).
+# the wiring of ea_x, fb and the gate (the extracted PM `make` reads; 2026-12-17, date of the commit
+# that wrote it, 236822b).
 GROUPS = (
     # input pair B A A B, one finger a unit (ng 2 each): EA1 (the x side, ea_x the heavier net)
     # in the middle, nearer the PMOS; a dummy each end

@@ -1,7 +1,7 @@
-* Hand-made stand-in for an extracted netlist of the dll-2mA LDO (same devices as the schematic of
-* record at the time of writing), written to test the benches' port wiring and the Middlebrook split
-* rule. Like Magic output: port order differs from the schematic, devices are numbered X0.. with
-* fingers as separate devices, node names are coordinates, the pass-gate net is split into subnodes by
+* A stand-in for an extracted netlist of the dll-2mA LDO, written for the tests, not by Magic (same
+* devices as the schematic of record at the time of writing), to test the benches' port wiring and
+* the Middlebrook split rule. Like Magic output: port order differs from the schematic, devices
+* are numbered X0.. with fingers as separate devices, node names are coordinates, the pass-gate net is split into subnodes by
 * parasitic resistors (the EA output drains sit on two of them, the pass gates on four others, the
 * Miller capacitor on a fifth), VIN and VOUT are split too, rhigh bodies float, and parasitic
 * capacitors hang on the gate subnodes. Expected split: EA terminals = drains of X42 X43 X44 X45

@@ -2,15 +2,34 @@
 
 Compiler of capacitor-less LDO regulators on IHP SG13G2 (1.2 V core CMOS) for the rails beside DLL
 delay lines and phase-interpolator banks. Sizes dll-2mA, pibank-5mA, clocktree-10mA; VIN 1.08–1.32 V;
-VOUT 0.9 V. The brief is `../shared/reference/brief.md`; the spec table is `spec.yaml`, the design
-parameters `design.yaml`, the rows not yet met `unmet.yaml`.
+VOUT 0.9 V. The requirements come from the product brief; the specification (every limit, size and
+corner) is `spec.yaml`, the design parameters `design.yaml`, what is not yet met or not yet built
+`unmet.yaml` (`make unmet` prints it).
+
+## Not done yet
+
+The product brief asks for far more than is built: `spec.yaml: deliverables` names every item
+(sizes, leaf cells, views, sign-off, benches, rows, the full runs, topology, tiler, acceptance
+items, planted faults) with the make target and the tests that show it built, and marks what is
+built. Everything else stands in the one unmet list, `unmet.yaml`: `misses` (binding rows measured
+and not met: row, view, scope, worst value, failing count) and `not_built` (item, for which sizes,
+why not yet). `make unmet` prints the whole list and fails when it and the deliverables disagree;
+CI prints it first and again as its last lines. It is empty only when every item is built and every
+row met. Today only dll-2mA exists, without its LEF, symbol, Verilog-A model or datasheet, without
+the transient accelerator, the .noise and delay-line benches, the sweep over N and several of the
+planted faults (the list names each), and `make mc` has not run on its present layout.
+
+`tests/test_deliverables.py` fails when an item not built is missing from the list, when a built
+item is still on it, when a built item's tests do not exist, or when an item not built already has
+its tests; `make test` (the whole suite) fails when a test of a built item did not pass
+(`tests/conftest.py`).
 
 Set-up and use, on a fresh machine (the first call of either makes the Python 3.11 venv):
 
     make          # the default size (dll-2mA): netlist, layout, DRC, LVS, extraction, benches, spec table
     make test     # the tests (builds what they need first)
 
-Needs on PATH: ngspice 45, KLayout 0.30, Magic 8.3, Netgen 1.5, python3.11; the kit at
+Needs on PATH: ngspice 45, KLayout 0.30, Magic 8.3, python3.11 (no step runs Netgen); the kit at
 `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk; the Makefile sets PDK=ihp-sg13g2).
 `make SIZE=...` picks another size once it has design parameters. CI is `bash .ci/run`.
 
@@ -25,29 +44,38 @@ benches (`.spice`), the extracted netlist (`.pex.spice`; its capacitance-only re
 The dll-2mA regulator (`gapass/ldo.py`, from the leaf cells in `gapass/cells/`, one file each):
 20 sg13_lv_pmos pass units; a current-mirror OTA error amplifier with current splitting, a
 cascoded pull-down and a PMOS cascode on the x side's mirror output, biased by two diodes below
-VIN, so that no EA current moves with VIN (full-swing drive of the pass gate); a threshold-referenced bias (I ~ Vgs/Rs,
-flat over temperature, where a beta multiplier rose 1.7-2.5x at 125 C) with start-up and its own
-compensation cap; an rhigh divider of identical straight segments in one common-centroid row with a dummy
-at each end; cap_cmim output cap, Rz-Cc Miller compensation, a
-feed-forward cap across the top of the divider and a PSRR feed-forward cap on the EA mirror node.
+VIN, so that no EA current moves with VIN (full-swing drive of the pass gate); a
+threshold-referenced bias (I ~ Vgs/Rs) with start-up and its own compensation cap, whose current
+at 125 C is 0.83 of its 27 C value at typical (`make hand` on b03ec3d, 2026-12-17) where the first
+design's beta multiplier rose 1.7-2.5x (2026-12-17, date of the commit that wrote it, 8bc72dd;
+figures of the kind `make hand` and `make corners` read); an rhigh divider of identical straight
+segments in one common-centroid row with a dummy at each end; cap_cmim output cap, Rz-Cc Miller
+compensation, a feed-forward cap across the top of the divider and a PSRR feed-forward cap on the
+EA mirror node.
 
-Flow (`Makefile`): schematic netlist (ngspice and CDL) -> layout (`gapass/layout.py`, KLayout
-Python over the kit's PCells) -> DRC (kit's full deck, density off) -> LVS (kit's deck, pins and
-W/L) -> Magic R+C extraction with coupling capacitance (`gapass/pex.py`: extresist's resistor
-network joined with the capacitance-only extraction's capacitors, `gapass/pexjoin.py`) -> benches (`gapass/bench.py`, decks in
-`gapass/benches/`, run by `gapass/runner.py`) on the schematic and the extracted netlist at the CI
-corners of `spec.yaml` -> CI Monte Carlo (`gapass/mc.py`) -> spec check (`gapass/check.py`). Each
-step stops `make` on a miss. Dropout is defined in `spec.yaml` (words) and
-`gapass/measure.py: dropout_from_sweep` (code); the loop gain's reading in `gapass/loopgain.py`.
+Flow (`Makefile`): schematic netlist (ngspice and CDL) -> layout (`gapass/layout.py`, KLayout Python
+over the kit's PCells) -> DRC (kit's full deck, density off) -> LVS (kit's deck, pins and W/L) ->
+Magic R+C extraction with coupling capacitance (`gapass/pex.py`: extresist's resistor network joined
+with the capacitance-only extraction's capacitors, `gapass/pexjoin.py`) -> benches
+(`gapass/bench.py`, decks in `gapass/benches/`, run by `gapass/runner.py`) on the schematic and the
+extracted netlist at the CI corners of `spec.yaml` -> CI Monte Carlo (`gapass/mc.py`) -> spec check
+(`gapass/check.py`). A failing step stops `make`: the layout when its own checks fail (the router's
+drops, the drawn devices against the netlist); the layout check, DRC and LVS on a miss; the
+extraction when its join's own checks fail; the benches and the CI Monte Carlo on a deck that fails;
+the spec check on a miss the unmet list does not hold, or a binding figure not measured. A figure
+that disagrees with its independent second measurement is printed by the bench step and does not
+stop `make` (`tests/test_build.py` holds them at the CI corners; `make corners` stops on one).
+Dropout is defined in `spec.yaml` (words) and `gapass/measure.py: dropout_from_sweep` (code); the
+loop gain's reading in `gapass/loopgain.py`.
 
-Every package named in the brief is served; none is replaced.
+Every package named in the product brief is served; none is replaced.
 
 ## Layout
 
 `gapass/layout.py` tiles the leaf cells (`gapass/cells/`, one file each, each giving its netlist
 and its layout from the same parameters: pass unit and pass array, EA, bias, divider segment and
 divider, cap unit, dummy, guard ring) and routes them; `reports/<size>/layout.yaml` holds the
-outline, area (the brief's stretch row), aspect and every block's place.
+outline, area (a stretch row of the specification), aspect and every block's place.
 
     [cap units]                       MIM caps, pins down
     ----- top channel -----
@@ -69,8 +97,9 @@ outline, area (the brief's stretch row), aspect and every block's place.
   EA1 EA2 EAD2 (dummies at both ends); the tail's seven 4/1 units around their reference BN1 with a
   dummy at each end; every mirror pair side by side in one orientation (EA3/EA5, EA4/EA6, EA7/EA8,
   EAS1/EAS2, EA7C/EA8C, EAB1/EAB2, BP/BP1). Interdigitating the mirror pairs as well (A B B A) made
-  the row 30 um longer and cost 2 deg of extracted phase margin, for a gradient error far below
-  their random mismatch at a few um apart.
+  the row 30 um longer and cost 2 deg of extracted no-load phase margin (the figure `make` reads on
+  the extracted view; 2026-12-17, date of the commit that wrote it, 236822b), for a gradient error
+  far below their random mismatch at a few um apart.
 - Satellites drop on Metal5 over the row's Metal3 drops; the pin-to-trunk drops and the trunks are
   the router's. The loop's input, the EA's and the bias's high-impedance nodes, the gate and the
   Miller node run on trunks of their own, 2 um from the next (`layout.SENSITIVE`: each entry has
@@ -87,79 +116,116 @@ outline, area (the brief's stretch row), aspect and every block's place.
 
 ## The whole condition set
 
-    make corners   # every DC/AC bench at all 405 corners of spec.yaml's table, both views
+    make corners   # every DC/AC bench at all 405 corners of spec.yaml's table, both views;
+                   # the transient benches at a few of them
     make mc        # Monte Carlo, 500 runs, at typical and at each binding row's worst corner
     make perf      # 20 corners batched against one ngspice process per deck: wall and core-seconds
 
-- `make corners`: VOUT at no load and Imax, IQ, load and line regulation, dropout, PSRR (worst
-  point from 1 Hz to 100 kHz), loop gain with PM, UGF and gain margin at no load and Imax, and each
-  one's independent second measurement, at every combination of the MOS, RES and CAP sections,
-  temperatures and VIN of `spec.yaml` (405 corners) on the schematic and the extracted view. The
-  transient benches (load step and its VCCS twin, start-up, PSRR sine) then run where the DC/AC data
-  says they are hardest (`gapass/corners.py: TRANSIENT_AT`). Figures are data
-  (`build/<size>/corners/figures_<view>.json`: name, value, unit, corner, view); the same spec check
-  as `make` runs over everything and prints, per row and view, the worst value, its corner, the
-  margin and how many corners fail (`build/<size>/corners/check.txt`). It also writes the committed
-  report `reports/<size>/worst_corners.yaml`: CI's corner set in `spec.yaml` must hold each binding
-  row's worst corner of it (`tests/test_corners.py`).
+- `make corners`: the DC/AC benches (`gapass/bench.py: DCAC`) run at all 405 corners, every
+  combination of the MOS, RES and CAP sections, temperatures and VIN of `spec.yaml`, on the
+  schematic and the extracted view: VOUT at no load and Imax, IQ, load and line regulation, dropout,
+  PSRR (worst point from 1 Hz to 100 kHz), loop gain with PM, UGF and gain margin at no load and
+  Imax, the damping of Zout, and the second measurements a DC/AC bench gives (IQ from the branch
+  currents, load and line regulation from two .op points, dropout by .op bisection, PSRR on an
+  octave grid, PM, UGF and gain margin by Tian's method). The transient benches (`TRAN`: load step
+  and its VCCS twin, start-up, PSRR sine, ring-down) run only at the few corners where the DC/AC
+  data says they are hardest, at most 8 a view (one for each figure of `gapass/corners.py:
+  TRANSIENT_AT`): the step undershoot and the second measurements they give (VOUT by start-up and by
+  the settled VCCS step, PSRR by the sine, damping by the ring-down) are read there only. Figures
+  are data (`build/<size>/corners/figures_<view>.json`: name, value, unit, corner, view); the same
+  spec check as `make` runs over everything and prints, per row and view, the worst value, its
+  corner, the margin and how many corners fail (`build/<size>/corners/check.txt`). It also writes
+  the committed report `reports/<size>/worst_corners.yaml`: CI's corner set in `spec.yaml` must hold
+  each binding row's worst corner of it (`tests/test_corners.py`).
 - `make mc`: 500 runs with fixed seeds (run k: `setseed 1000+k`, `reset`), the kit's local-mismatch
   sections of MOS, RES and CAP, at typical (every binding row) and at the worst corner of each
   binding row in the committed report (that row's benches), on both views. Per row: mean, sigma,
   min, max, failing runs and mean -/+ 3 sigma against the limit; a row holds when no run fails and
   mean -/+ 3 sigma lies inside (`spec.yaml: monte_carlo`). CI runs 40 runs at typical and at VOUT's
   worst corner. Run `make corners` before `make mc` after a change of the circuit.
-- Misses of either go to the one unmet list (`unmet.yaml`): row, view, scope (corners or Monte Carlo
-  at a corner), worst value, failing count. A miss not listed, or worse than listed, fails; so does a
-  listed row that now passes.
+- Misses of either go to the one unmet list (`unmet.yaml`, `misses`): row, view, scope (corners or
+  Monte Carlo at a corner), worst value, failing count. A miss not listed, or worse than listed,
+  fails; so does a listed row that now passes.
 - Stretch rows (step undershoot) are measured and printed and never gate.
-- Rows of our own (`source: own` in `spec.yaml`; their limits are ours, not the brief's, and the
-  tables mark them "(own)"): gain margin >= 10 dB at no load and at Imax (`gm_noload`, `gm_imax`,
-  at the same EA-to-pass break as the phase margin), and no closed-loop pole pair damped below
-  0.5 at no load, Imax/2 and Imax (`damping`: the poles of a rational fit of the output
+- Rows of our own (`source: own` in `spec.yaml`; their limits are ours, as the product brief gives
+  none, and the tables mark them "(own)"): gain margin >= 10 dB at no load and at Imax (`gm_noload`,
+  `gm_imax`, at the same EA-to-pass break as the phase margin), and no closed-loop pole pair damped
+  below 0.5 at no load, Imax/2 and Imax (`damping`: the poles of a rational fit of the output
   impedance, `.ac` with an AC current into VOUT in the shared DC/AC circuit, so at every corner and
   in every Monte Carlo run; a fit of the ring-down after a small load step is its second
-  measurement, at the CI corners and where Zout is least damped; a pair counts when its swing
-  is at least a tenth of the largest |Zout|; `gapass/damping.py` says why fits and not the
-  half-power width of the peaks, and why that scale). They are binding and gate like the brief's rows.
+  measurement, at the CI corners and where Zout is least damped; a pair counts when its swing is at
+  least a tenth of the largest |Zout|; `gapass/damping.py` says why fits and not the half-power
+  width of the peaks, and why that scale). They are binding and gate like the specification's other
+  binding rows.
 - Speed: the DC/AC benches share one circuit (`gapass/benches/dcac.sp.j2`), so one ngspice process
   runs all of them at every corner that shares its model libraries, moving temperature (`option
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
-- Time (dll-2mA after issue 7's layout, December 2026, 8 cores): `make corners` 13 min with the
-  rebuild of layout, checks, DRC, LVS and extraction (the extracted view keeps its coupling
-  capacitance and the pass array's and guard rings' resistor networks: 2366 R and 1331 C against
-  462 and ~400 before, about 3x the simulation time a run). `make mc` has not been run on this
-  layout: 100 extracted runs at one corner took 4.6 min on 8 cores (about 22 core-seconds a run), so
-  its 500 runs at 7 to 8 corners a view would take about 2 h; before the layout it took 16 min.
-  `make hand` 10 s. On 2 cores (taskset) the whole of `.ci/run` on a clean clone: see the last line
-  of its output ("ci: wall time").
-- `make perf` (20 corners, 8 workers): batched 7 processes against 200, wall 6.2 / 12.9 s and
-  34 / 93 core-seconds on the schematic (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162
-  core-seconds extracted (1.7x, 2.0x); every figure the same both ways to 5e-8. Not the 5x aimed
-  at: each analysis solves its operating point from zero (about 0.1 s of gmin stepping, 17 of them
-  a corner), which both ways pay; batching saves the process start and parse (0.2 s a deck) and
-  runs the VIN sweeps once per temperature.
+- Time, dll-2mA on 8 cores; each figure names its run (the command, and the commit it ran on), or,
+  where no run was recorded, the date of the commit that wrote it:
+  - `make corners` 13 min with the rebuild of layout, checks, DRC, LVS and extraction (2026-12-17,
+    date of the commit that wrote it, 1a4abc2; the `make corners` recorded on this layout ran on
+    9ab2531 that day). The extracted view keeps its coupling capacitance and the pass array's and
+    guard rings' resistor networks: 2366 R and 1331 C against 462 R and ~400 C on the layout before,
+    about 3x the simulation time a run (the extraction `make` writes; 2026-12-17, date of the commit
+    that wrote it, 1a4abc2).
+  - `make mc` has not been run on this layout: 100 extracted runs at one corner (`python -m
+    gapass.mc --runs 100 --corner C --view extracted`) took 4.6 min, about 22 core-seconds a run
+    (2026-12-17, date of the commit that wrote it, 1a4abc2), so its 500 runs at 7 to 8 corners a
+    view would take about 2 h (an estimate from that run, not a run). Before the layout it took
+    15.7 min (`make mc` on bcf90a0, 2026-12-17).
+  - `make hand` 10 s (2026-12-17, date of the commit that wrote it, 8bc72dd).
+  - The whole of `.ci/run` on a clean clone: its line "ci: wall time ... s on N cores", printed just
+    before the unmet list that ends its output.
+- `make perf` (20 corners, 8 workers), on the first design with its old layout and extraction
+  (2026-12-16, date of the commit that wrote it, c2f3d20; no `make perf` is recorded since):
+  batched 7 processes against 200, wall 6.2 / 12.9 s and 34 / 93 core-seconds on the schematic
+  (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162 core-seconds extracted (1.7x, 2.0x); every
+  figure the same both ways to 5e-8. Not the 5x aimed at: each analysis solves its operating point
+  from zero (about 0.1 s of gmin stepping, 17 of them a corner), which both ways pay; batching
+  saves the process start and parse (0.2 s a deck) and runs the VIN sweeps once per temperature.
 
 ## Hand analysis
 
     make hand      # first-order formulas against simulation: build/<size>/hand.txt and hand.json
 
-`gapass/hand.py` (its docstring holds every equation and the paper's device names mapped to ours)
-computes each figure from formulas over the devices' own ngspice `.op` (gm, gds, Vth, 2 Id/gm,
-Cgg and overlaps, read per device in the block at the typical corner) and element values measured
-alone, and prints it beside an independent simulation: EA gain with and without current splitting
-(`.ac` at the EA-to-pass break) and the paper's A_EA0 = 2/(Vov2 lambda9), loop gain, dominant pole,
-UGF, phase margin and damping (Middlebrook's T and the Zout bench), dropout at ss and fs 125 C (the
-dropout bench), IQ by branch at 27 and 125 C, VOUT sigma (40-run Monte Carlo) and PSRR at 100 kHz.
+`gapass/hand.py` (its docstring holds every equation and the device names of the reference paper,
+"Design of Low Voltage Low Dropout Regulator", section CIRCUIT REALIZATION AND SIMULATION RESULTS,
+mapped to ours) computes each figure from formulas over the devices' own ngspice `.op` (gm, gds,
+Vth, 2 Id/gm, Cgg and overlaps, read per device in the block at the typical corner) and element
+values measured alone, and prints it beside an independent simulation: EA gain with and without
+current splitting (`.ac` at the EA-to-pass break) and that paper's eq. (1), A_EA0 = 2/(Vov2
+lambda9), loop gain, dominant pole, UGF, phase margin and damping (Middlebrook's T and the Zout
+bench), dropout at ss and fs 125 C (the dropout bench), IQ by branch at 27 and 125 C, VOUT sigma
+(40-run Monte Carlo) and PSRR at 100 kHz.
 Each ratio (hand / simulated) has a band of at most a factor 2 with its reason; `make hand` fails
 when one leaves it, and `tests/test_hand.py` plants a factor of 2 (and 1/2) in each formula
-(`--plant KEY=FACTOR`) and requires the check to catch it. About 10 s on 3 cores; `--inputs hand.json`
-re-evaluates the formulas without ngspice.
+(`--plant KEY=FACTOR`) and requires the check to catch it. About 10 s on 3 cores (2026-12-17, date
+of the commit that wrote it, 8bc72dd); `--inputs hand.json` re-evaluates the formulas without
+ngspice.
 
 ## Nothing silent
+
+The spec check cannot pass on input it cannot read. It fails with one line (`check: ...`) and a
+non-zero exit when given nothing, when a figures or Monte Carlo file is missing, unreadable, not
+JSON, empty or holds a record without its fields, when `unmet.yaml` is missing or garbled, when a
+Monte Carlo file holds fewer runs than its scope asks (`--mc-scope ci`: `monte_carlo.ci_runs` at its
+`ci_corners`; `full`: `monte_carlo.runs` at typical and each binding row's worst corner) or lacks a
+figure of its rows in one run, and when a full sweep lacks a corner of the table.
+`tests/test_check_inputs.py` runs each of these through `make check` on copies of the build's
+figures (no input at all through `python -m gapass.check`, since make always passes some).
 
 A deck that fails stops make with its run folder and the first error line of its ngspice log;
 results are written under a temporary name and renamed when whole, so `make` reruns what failed
 once the cause is fixed. `spec.yaml` and `design.yaml` are checked before any tool runs (one line
 naming file, size and key). Ctrl-C stops every tool a step started. A checkout path with a space is
-refused at once. Each gate is tested through make (`tests/test_make.py`).
+refused at once. Through make itself (`tests/test_make.py`): DRC stops on a metal spacing cut,
+LVS on a gate-to-source short, the layout check on each of its five planted faults (and passes the
+nominal layout), the bench step on a failing deck (and `make` then reruns it without `clean`), and
+the spec check on a spec miss; `make` with nothing to do prints the last table, and Ctrl-C during a
+sweep stops every ngspice. `tests/test_validate.py` runs `make validate` on a bad design and `make`
+in a path with a space. The other gates are tested by calling their modules, not through make: the
+extraction's own checks (`tests/test_pex.py`), the divider_long fault on the extracted VOUT row
+(`tests/test_faults.py`), the CI set against the worst-corner report (`tests/test_corners.py`), the
+spec check's rules, Monte Carlo's included (`tests/test_check_gate.py`), and `make hand`'s bands
+(`tests/test_hand.py`, through `python -m gapass.hand`).

@@ -80,7 +80,8 @@ def judge(row, value):
 
 
 def is_own(row):
-    """A row of our own (spec.yaml `source: own`): a limit the product brief's table does not give."""
+    """A row of our own (spec.yaml `source: own`): a limit that the product brief (section Binding rows)
+    does not give."""
     return row.get("source") == "own"
 
 
@@ -389,11 +390,9 @@ def render_summary(table, corners):
 
 
 def render_unmet(unmet, spec=None):
-    """The whole unmet list: the measured misses, then the deliverables not built yet.
-    unmet: load_unmet's {misses, not_built} (a bare list: misses alone)."""
+    """The whole unmet list (load_unmet's {misses, not_built}): the measured misses, then the
+    deliverables not built yet."""
     from .deliverables import render_not_built
-    if isinstance(unmet, list):
-        unmet = dict(misses=unmet, not_built=[])
     misses, not_built = unmet["misses"], unmet["not_built"]
     if not misses and not not_built:
         return "unmet list: empty"
@@ -451,18 +450,20 @@ def mc_expected(spec, scope, size=None, views=("schematic", "extracted")):
 
 def mc_coverage(records, spec, expected=None, runs=None):
     """Failures of Monte Carlo records that do not hold what their scope asks: each expected
-    (view, corner) with at least its runs (expected), or every group with `runs` runs, and every
-    figure of its rows in every run."""
-    out = []
+    (view, corner) with at least its runs and every figure of its rows (None: every binding row)
+    in every run; or, with `runs`, every (view, corner) in the records with that many runs and
+    every figure of each binding row measured there in every run."""
     groups = {}
     for r in records:
         groups.setdefault((r["view"], r["corner"]), []).append(r)
-    want = dict(expected or {})
-    if runs is not None:
-        for k in groups:
-            want.setdefault(k, (runs, None))
     binding = [r for r in spec["rows"] if r["binding"]]
-    for (view, corner), (n, rows) in want.items():
+    if expected is None:
+        expected = {k: (runs, sorted({r["name"] for r in recs})) for k, recs in groups.items()}
+        measured = lambda row, names: bool(set(row["figures"]) & set(names))
+    else:
+        measured = lambda row, names: names is None or row["name"] in names
+    out = []
+    for (view, corner), (n, names) in expected.items():
         recs = groups.get((view, corner))
         if not recs:
             out.append(f"Monte Carlo at {corner} ({view}) was not run")
@@ -470,14 +471,9 @@ def mc_coverage(records, spec, expected=None, runs=None):
         have_runs = {r["run"] for r in recs}
         if len(have_runs) < n:
             out.append(f"Monte Carlo at {corner} ({view}) holds {len(have_runs)} runs, fewer than the {n} asked")
-        names = {(r["name"], r["run"]) for r in recs}
-        if rows is None and runs is not None and expected is None:
-            present = {r["name"] for r in recs}
-            rws = [r for r in binding if present & set(r["figures"])]
-        else:
-            rws = [r for r in binding if rows is None or r["name"] in rows]
-        for row in rws:
-            gone = sorted({(f, k) for f in row["figures"] for k in have_runs if (f, k) not in names})
+        got = {(r["name"], r["run"]) for r in recs}
+        for row in (r for r in binding if measured(r, names)):
+            gone = sorted({(f, k) for f in row["figures"] for k in have_runs if (f, k) not in got})
             if gone:
                 out.append(f"Monte Carlo at {corner} ({view}): row {row['name']} lacks {gone[0][0]} in run "
                            f"{gone[0][1]}" + (f" and {len(gone) - 1} more" if len(gone) > 1 else ""))

@@ -47,7 +47,7 @@ def items(spec):
         tests = d.get("tests") or []
         if not isinstance(tests, list) or not all(isinstance(t, str) and "::" in t for t in tests):
             raise SpecError(f"{where}.tests: a list of test node ids (tests/FILE.py::NAME), not {tests!r}")
-        if (built is True or built) and not tests and not d.get("make"):
+        if built and not tests and not d.get("make"):
             raise SpecError(f"{where}: marked built, but names no make target or test that shows it")
         out.append(d)
     if not out:
@@ -100,7 +100,8 @@ def audit_lists(spec, not_built, deliverables=None):
     return out
 
 
-def _matches(node, collected):
+def matching_tests(node, collected):
+    """The collected node ids that `node` names (itself, or its parametrisations)."""
     return [c for c in collected if c == node or c.startswith(node + "[")]
 
 
@@ -110,10 +111,10 @@ def audit_evidence(spec, outcomes, deliverables=None):
     must have been collected and every one of its parametrisations must have passed."""
     out = []
     for d in deliverables if deliverables is not None else items(spec):
-        if not (d["built"] is True or (isinstance(d["built"], list) and d["built"])):
+        if not d["built"]:          # false, or no size built
             continue
         for node in d.get("tests") or []:
-            got = _matches(node, outcomes)
+            got = matching_tests(node, outcomes)
             if not got:
                 out.append(f"deliverable {d['id']} is marked built, but its test {node} does not exist")
                 continue

@@ -393,7 +393,7 @@ def gate_at_dropout(sweep, vin_nom, fall_pct):
 
 
 def dropout_limit(spec):
-    """The dropout row's limit in volts (revised when set)."""
+    """The dropout row's limit in volts (spec.yaml)."""
     from .check import limit_of
     row = next(r for r in spec["rows"] if r["name"] == "dropout")
     return limit_of(row)[1] * spec["units"][row["unit"]]

@@ -29,7 +29,11 @@ from .netlist import MODEL
 COUNTS = {"n_pass", "ng", "m", "k", "n_top", "n_bottom"}   # whole numbers, at least 1
 LENGTHS = {"w", "l"}                                       # micrometres, positive
 KINDS = ("window", "max", "min")
-SOURCES = ("own",)   # a row's `source`: absent for the product brief's table, `own` for ours
+SOURCES = ("own",)   # a row's `source`: absent for a row of the product brief (section Binding
+                     # rows, and its stretch rows), `own` for ours
+# The keys a row may have: one limit (`limit`), never a second one beside it.
+ROW_KEYS = {"name", "figures", "what", "kind", "unit", "limit", "binding", "conditions", "source",
+            "freq_hz", "rise_s"}
 EPS = 1e-6   # um, far below the 5 nm grid: a size equal to the kit's minimum passes despite rounding
 
 
@@ -143,9 +147,9 @@ def validate_spec(spec, path):
         if not isinstance(unit, str) or unit not in units:
             c.fail(f"{where}.unit", f"{unit!r} is not a key of units ({', '.join(units)})")
         _limit(c, row, "limit", kind, where)
-        for k in ("brief_limit", "revised_limit", "revised_reason"):
-            if k in row:      # a limit is the specification's and never revised: one key, `limit`
-                c.fail(f"{where}.{k}", "not a key of a row: its limit is `limit`, and it is never revised")
+        for k in row:         # a limit is the specification's and never changes: one key, `limit`
+            if k not in ROW_KEYS:
+                c.fail(f"{where}.{k}", f"not a key of a row (a row has one limit, `limit`){_hint(k, ROW_KEYS)}")
         if not isinstance(c.get(row, "binding", where), bool):
             c.fail(f"{where}.binding", f"{row['binding']!r} is not true or false")
         if "source" in row and row["source"] not in SOURCES:

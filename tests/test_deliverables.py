@@ -36,8 +36,8 @@ def test_every_built_items_tests_exist_and_no_unbuilt_items_do(collected):
     """A built item's tests are collected; an item not built for any size names tests that do not
     exist yet (were they there, it would be built and off the list)."""
     for d in dl.items(spec):
-        found = {t: dl._matches(t, collected) for t in d.get("tests") or []}
-        if d["built"] is True or (isinstance(d["built"], list) and d["built"]):
+        found = {t: dl.matching_tests(t, collected) for t in d.get("tests") or []}
+        if d["built"]:
             assert all(found.values()), (d["id"], [t for t, f in found.items() if not f])
         elif d.get("tests"):
             assert not any(found.values()), (f"{d['id']} is marked not built, but its tests exist: "

@@ -1,5 +1,5 @@
-"""The first milestone (2026-12-16): every binding row of the product brief's table confirmed, with
-a reason; after it the table is frozen. FROZEN is the table as the milestone fixed it: a later
+"""The first milestone (2026-12-16): every binding row of the product brief (section Binding rows)
+confirmed, with a reason; after it the table is frozen. FROZEN is the table as the milestone fixed it: a later
 change of any limit, kind, unit, binding or source fails here, and so does a row added or taken
 away without this file being changed with it."""
 from gapass.design import load_spec
@@ -7,8 +7,8 @@ from gapass.design import load_spec
 spec = load_spec()
 rows = {r["name"]: r for r in spec["rows"]}
 
-# name: (kind, unit, limit, binding, source), as fixed on 2026-12-16 (source None: the product
-# brief's table; "own": ours)
+# name: (kind, unit, limit, binding, source), as fixed on 2026-12-16 (source None: a row of the
+# product brief, section Binding rows or its stretch rows; "own": ours)
 FROZEN = {
     "vout": ("window", "V", {"nominal": 0.9, "tol_pct": 2.0}, True, None),
     "dropout": ("max", "mV", 200, True, None),
@@ -37,7 +37,7 @@ def test_every_binding_row_of_the_table_has_its_milestone_decision():
     table_binding = {n for n, r in rows.items() if r["binding"] and "source" not in r}
     assert set(decided) == table_binding
     for name, d in decided.items():
-        assert d["decision"] == "confirmed", name                      # no limit was ever revised
+        assert d["decision"] == "confirmed", name                      # each at its figure in the product brief
         assert d["limit"] and len(d["reason"].split()) >= 8, name     # the limit in words and a reason
 
 

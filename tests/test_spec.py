@@ -1,7 +1,6 @@
-"""The spec table against the product brief's table, and the limits and corners the checks use
+"""The spec table against the product brief (section Binding rows), and the limits and corners the checks use
 against spec.yaml."""
 import re
-from pathlib import Path
 
 import pytest
 
@@ -32,7 +31,8 @@ def test_binding_rows_match_brief():
     assert rows["psrr_100k"]["freq_hz"] == float(re.search(r"PSRR ≥\d+ dB up to (\d+) kHz", t)[1]) * 1e3
     assert rows["step_undershoot"]["rise_s"] == pytest.approx(float(re.search(r"load step from 0 to Imax in (\d+) ns", t)[1]) * 1e-9)
     binding = re.search(r"Binding rows.*?\n\n", t, re.S)[0]
-    # six lines in the product brief's table; phase margin is one line for two conditions, so two rows here
+    # six lines in the product brief, section Binding rows; phase margin is one line for two
+    # conditions, so two rows here
     assert binding.count("\n- ") == 6
     assert sorted(r["name"] for r in spec["rows"] if r["binding"] and "source" not in r) == sorted(
         ["vout", "dropout", "iq", "load_regulation", "psrr_100k", "pm_noload", "pm_imax"])
@@ -41,7 +41,7 @@ def test_binding_rows_match_brief():
 
 def test_own_rows_are_marked_and_hold_our_figures():
     """The stability rows of our own: marked `source: own`, binding, with our figures as their
-    limits, printed "(own)" beside them; every other row has no `source` (the product brief's table)."""
+    limits, printed "(own)" beside them; every other row has no `source` (a row of the product brief)."""
     own = {n: r for n, r in rows.items() if r.get("source") == "own"}
     assert set(own) == {"gm_noload", "gm_imax", "damping"}
     assert all(r.get("source", "own") == "own" for r in rows.values())
@@ -112,14 +112,15 @@ def test_corner_table_matches_brief_and_kit():
     assert {min(t), max(t)} <= {c["temp_c"] for c in cs}
 
 
-def test_no_row_has_a_revision_path():
-    """A limit never changes: one key, `limit`; the validator refuses the old revision keys."""
+def test_a_row_holds_one_limit_and_no_other_key():
+    """A limit never changes: a row has one limit, `limit`, and the validator refuses any key a
+    row does not have (a second limit beside the first among them)."""
     import copy
-    from gapass.validate import validate_spec
+    from gapass.validate import ROW_KEYS, validate_spec
     for r in spec["rows"]:
-        assert not {"brief_limit", "revised_limit", "revised_reason"} & set(r), r["name"]
-    for key in ("brief_limit", "revised_limit", "revised_reason"):
+        assert set(r) <= ROW_KEYS and "limit" in r, r["name"]
+    for key in ("limit2", "old_limit", "limit_note"):
         bad = copy.deepcopy(spec)
-        bad["rows"][0][key] = bad["rows"][0]["limit"]
-        with pytest.raises(SpecError, match=key):
+        bad["rows"][1][key] = bad["rows"][1]["limit"]
+        with pytest.raises(SpecError, match=rf"rows\[dropout\]\.{key}: not a key of a row"):
             validate_spec(bad, ROOT / "spec.yaml")

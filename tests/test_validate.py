@@ -174,7 +174,7 @@ def test_design_size_not_in_spec(tmp_path, monkeypatch):
     (lambda s: s["rows"][0].update(limit=0.9), "rows[vout].limit: a window limit is"),
     (lambda s: s["rows"][1].update(limit={"max": 200}), "rows[dropout].limit: {'max': 200} is not a number"),
     (lambda s: s["rows"][1].pop("limit"), "rows[dropout].limit: missing key"),
-    (lambda s: s["rows"][1].update(revised_limit=400), "rows[dropout].revised_limit: not a key of a row"),
+    (lambda s: s["rows"][1].update(limit_max=400), "rows[dropout].limit_max: not a key of a row (a row has one limit"),
     (lambda s: s["rows"][1].update(binding="yes"), "rows[dropout].binding: 'yes' is not true or false"),
     (lambda s: s["rows"][1].pop("figures"), "rows[dropout].figures: missing key"),
     (lambda s: s["sizes"]["pibank-5mA"].update(imax=0), "sizes.pibank-5mA.imax: 0 is not positive"),

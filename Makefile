@@ -39,7 +39,7 @@ if [ $$rc -ne 0 ]; then cat $(2)/check.txt; echo "make: the spec check failed (t
 exit $$rc
 endef
 
-.PHONY: all validate venv netlist layout layout-check drc lvs pex bench check corners mc perf unmet hand test clean
+.PHONY: all validate venv netlist layout layout-check drc lvs pex bench check corners pexcompare mc perf unmet hand test clean
 .DELETE_ON_ERROR:
 
 # `make` with nothing left to do prints the last table again.
@@ -87,9 +87,11 @@ $(B)/lvs.ok: $(B)/$(TOP).gds $(B)/$(TOP).cdl
 	$(PY) -m gapass.signoff lvs --gds $< --cdl $(B)/$(TOP).cdl --outdir $(B)/lvs
 	touch $@
 
+# Extraction writes the full network (.pexfull.spice) and its reduced view (.pex.spice), on which
+# every extracted bench runs (gapass/pexreduce.py says what it keeps; `make corners` compares them).
 pex: $(B)/$(TOP).pex.spice
 $(B)/$(TOP).pex.spice: $(B)/$(TOP).gds $(B)/layout_check.ok $(B)/drc.ok $(B)/lvs.ok
-	$(PY) -m gapass.pex --gds $< --top $(TOP) --outdir $(B)
+	$(PY) -m gapass.pex --gds $< --top $(TOP) --size $(SIZE) --outdir $(B)
 
 # Short form: every bench at spec.yaml's CI corners, and the CI Monte Carlo, on both views.
 bench: $(B)/figures.json
@@ -110,7 +112,7 @@ $(B)/check.json: $(B)/figures.json $(B)/mc_ci_schematic.json $(B)/mc_ci_extracte
 
 # The whole condition set: all corners of spec.yaml's table on both views, the committed
 # worst-corner report, and the spec check over everything.
-corners: $(C)/check.json
+corners: $(C)/check.json $(C)/pexcompare.json
 	@cat $(C)/check.txt
 	@echo "(this table: $(C)/check.txt; report: $(REPORT)/worst_corners.yaml)"
 $(C)/figures_schematic.json: $(B)/$(TOP).spice
@@ -120,6 +122,12 @@ $(C)/figures_extracted.json: $(B)/$(TOP).pex.spice
 $(REPORT)/worst_corners.yaml: $(C)/figures_schematic.json $(C)/figures_extracted.json
 	$(PY) -m gapass.corners report --size $(SIZE) --out $@ $^ > /dev/null
 	cp $(B)/layout.yaml $(REPORT)/layout.yaml
+# The reduced extracted view against the full network, at typical and each binding row's worst
+# extracted corner of the report just written (gapass/pexcompare.py): a figure apart stops make.
+pexcompare: $(C)/pexcompare.json
+$(C)/pexcompare.json: $(B)/$(TOP).pex.spice $(REPORT)/worst_corners.yaml
+	$(PY) -m gapass.pexcompare --full $(B)/$(TOP).pexfull.spice --reduced $< --subckt $(TOP) --size $(SIZE) \
+	    --jobs $(JOBS) --out $@
 $(C)/check.json: $(C)/figures_schematic.json $(C)/figures_extracted.json $(REPORT)/worst_corners.yaml $(UNMET)
 	$(call spec_check,--full $(C)/figures_schematic.json $(C)/figures_extracted.json,$(C))
 

@@ -14,7 +14,10 @@ and gapass.pexjoin keeps (b)'s devices and resistors, drops (b)'s capacitors and
 Not KLayout-PEX: it needs a Python 3.12 venv of its own and its Magic engine a newer Magic; its
 2.5D engine would be a second extractor to keep in step with LVS and Magic's device extraction.
 The join checks itself: every node of (b) belongs to a net of (a), no resistor joins two nets, and
-(b)'s devices sit on the same nets as (a)'s.
+(b)'s devices sit on the same nets as (a)'s. The joined network is written whole as
+<top>.pexfull.spice; gapass.pexreduce makes from it the reduced view <top>.pex.spice that the
+benches, Monte Carlo and the spec check run on (its docstring says what it keeps and why), and
+gapass.pexcompare holds the two against each other (`make corners`).
 
 Stable bytes, two measures. (1) gapass.pexjoin writes a canonical form: sub-nodes renamed from
 coordinates and network structure, elements sorted by content and renumbered (its docstring).
@@ -31,8 +34,8 @@ netlist would still follow Magic's numbering wherever (2) is not available.
 Flattened because hierarchical extraction names subcircuits after the PCells (rhigh, ...) and
 ngspice then fails on redefined .subckt. Magic writes .ext/.sim/.nodes into its working folder; they
 are moved into a folder of its own under outdir, emptied at the start of every run; the netlists
-are written there and moved to outdir only once joined and checked, the joined one last, so a failed or
-stopped run leaves none (an earlier run's are deleted first)."""
+are written to outdir only once joined, reduced and checked, the reduced one (make's target) last,
+so a failed or stopped run leaves none (an earlier run's are deleted first)."""
 import argparse
 import platform
 import shutil
@@ -43,7 +46,10 @@ from pathlib import Path
 
 from . import procs
 from .kit import find_kit
+from .bench import spec_settings
+from .design import SpecError, load_spec
 from .pexjoin import JoinError, canonical, ext_coords, join
+from .pexreduce import ReduceError, op_voltages, reduce_network
 
 PINS = ("VIN", "VOUT", "VREF", "VSS")
 
@@ -78,9 +84,14 @@ class PexError(RuntimeError):
 
 
 def outputs(top, outdir):
-    """(joined netlist, C-only netlist) paths that extract() writes."""
+    """(joined full network, C-only netlist) paths that extract() writes; the reduced view, the
+    one sign-off simulates, is reduced_output()."""
     outdir = Path(outdir).resolve()
-    return outdir / f"{top}.pex.spice", outdir / f"{top}.conly.spice"
+    return outdir / f"{top}.pexfull.spice", outdir / f"{top}.conly.spice"
+
+
+def reduced_output(top, outdir):
+    return Path(outdir).resolve() / f"{top}.pex.spice"
 
 
 def _check_pins(text, top, what):
@@ -134,13 +145,23 @@ def _run_magic(kit, run, gds):
         shutil.rmtree(work, ignore_errors=True)
 
 
-def extract(gds, top, outdir):
-    """Extract gds into <outdir>/<top>.pex.spice (R network with coupling capacitance) and
-    <outdir>/<top>.conly.spice (capacitance only); returns the first."""
+def extract(gds, top, outdir, size=None):
+    """Extract gds into <outdir>/<top>.pexfull.spice (the joined R network with coupling
+    capacitance), <outdir>/<top>.conly.spice (capacitance only) and <outdir>/<top>.pex.spice (the
+    reduced view of the first, gapass.pexreduce, at the size's Imax); returns the reduced one."""
     kit = find_kit()
     final, conly_final = outputs(top, outdir)
-    for f in (final, conly_final):
+    reduced_final = reduced_output(top, outdir)
+    for f in (final, conly_final, reduced_final):
         f.unlink(missing_ok=True)      # an earlier run's netlists must not outlive a failed run
+    try:
+        spec = load_spec()
+        size = size or next(s for s, v in spec["sizes"].items() if f"ldo_{s.replace('-', '_')}" == top)
+        ss = spec_settings(spec)
+        typical = {k: v for k, v in spec["ci_corners"]["typical"].items() if k != "why"}
+        imax = spec["sizes"][size]["imax"]
+    except (SpecError, KeyError, StopIteration) as e:
+        raise PexError(f"no size for {top} in spec.yaml: {e}") from None
     run = procs.fresh_dir(final.parent / "magic", "pex.tcl", [gds])
     conly, rc = run / f"{top}.conly.raw.spice", run / f"{top}.rc.raw.spice"
     (run / "pex.tcl").write_text(SCRIPT.format(gds=GDS_NAME, top=top, conly=conly.name, rc=rc.name))
@@ -159,12 +180,23 @@ def extract(gds, top, outdir):
         raise PexError(f"joining {conly.name} and {rc.name}: {e}") from None
     _check_pins(joined, top, "the joined netlist")
     try:
+        volts = op_voltages(joined, top, final.parent / "pexreduce", kit, typical, ss["supply"], imax)
+        reduced, counts = reduce_network(joined, top, volts)
+    except ReduceError as e:
+        raise PexError(f"reducing the joined network: {e}") from None
+    _check_pins(reduced, top, "the reduced netlist")
+    try:
         procs.write_whole(conly_final, ref)
         procs.write_whole(final, joined)
+        procs.write_whole(reduced_final, reduced)
     except BaseException:
-        conly_final.unlink(missing_ok=True)
+        for f in (final, conly_final, reduced_final):
+            f.unlink(missing_ok=True)
         raise
-    return final
+    f, r = counts["full"], counts["reduced"]
+    print(f"pex: full network {f['R']} R, {f['C']} C, {f['devices']} devices; reduced view {r['R']} R, "
+          f"{r['C']} C, {r['devices']} devices", file=sys.stderr)
+    return reduced_final
 
 
 def main(argv=None):
@@ -173,9 +205,10 @@ def main(argv=None):
     ap.add_argument("--gds", required=True)
     ap.add_argument("--top", required=True)
     ap.add_argument("--outdir", required=True)
+    ap.add_argument("--size", help="spec.yaml size (Imax of the reduction's operating point); default: from --top")
     a = ap.parse_args(argv)
     try:
-        print(extract(a.gds, a.top, a.outdir))
+        print(extract(a.gds, a.top, a.outdir, a.size))
     except PexError as e:
         print(f"pex: {e}", file=sys.stderr)
         return 1

@@ -19,7 +19,8 @@ def load(name):
 
 
 def test_build_holds_every_view_and_report():
-    for f in (f"{TOP}.gds", f"{TOP}.cdl", f"{TOP}.spice", f"{TOP}.pex.spice", "figures.json", "check.json",
+    for f in (f"{TOP}.gds", f"{TOP}.cdl", f"{TOP}.spice", f"{TOP}.pex.spice", f"{TOP}.pexfull.spice",
+              f"{TOP}.conly.spice", "figures.json", "check.json",
               "drc/result.json", "lvs/result.json"):
         assert (B / f).exists(), f
     assert list(B.glob("drc/*.lyrdb")) and list(B.glob("lvs/*.lvsdb"))

@@ -7,6 +7,7 @@ aF) with 2 to 4 digits, so 5 % of them is a rounding question, and a coupling be
 under 5 % of any circuit net's total (2 fF and more), so it cannot move a net's figures; those
 pairs still count in each net's total, which is compared without a floor. (The join moves no
 capacitance between pairs, so it also passes with no floor at all; that is checked too.)"""
+import os
 import random
 import re
 
@@ -76,7 +77,8 @@ def test_joined_netlist_has_r_network_devices_and_pins(ext):
 
 
 def test_two_extractions_give_the_same_bytes(ext):
-    for a, b in zip(pex.outputs(TOP, ext[0]), pex.outputs(TOP, ext[1])):
+    for a, b in zip([*pex.outputs(TOP, ext[0]), pex.reduced_output(TOP, ext[0])],
+                    [*pex.outputs(TOP, ext[1]), pex.reduced_output(TOP, ext[1])]):
         assert a.read_bytes() == b.read_bytes(), (a, b)
 
 
@@ -169,13 +171,28 @@ def test_comparison_tolerance_just_inside_and_just_past():
 
 def test_failed_extraction_leaves_no_netlist(tmp_path):
     joined, conly = pex.outputs(TOP, tmp_path)
-    for f in (joined, conly):
+    reduced = pex.reduced_output(TOP, tmp_path)
+    for f in (joined, conly, reduced):
         f.write_text("stale\n")
     bad = tmp_path / "broken.gds"
     bad.write_bytes(b"not a gds")
     with pytest.raises(pex.PexError):
         pex.extract(bad, TOP, tmp_path)
-    assert not joined.exists() and not conly.exists()
+    assert not joined.exists() and not conly.exists() and not reduced.exists()
+
+
+def test_a_failed_operating_point_stops_the_reduction_and_leaves_no_netlist(tmp_path, ext, monkeypatch):
+    """The reduction needs the full network's .op: when ngspice cannot give it (here: ngspice
+    replaced by a command that fails), extraction stops with the reason and writes nothing."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'Error: simulated crash' >&2\nexit 1\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    gds = ext[0].parent / f"{TOP}.gds"
+    with pytest.raises(pex.PexError, match="full network's .op failed"):
+        pex.extract(gds, TOP, tmp_path / "o")
+    assert not any(p.exists() for p in (*pex.outputs(TOP, tmp_path / "o"), pex.reduced_output(TOP, tmp_path / "o")))
 
 
 def test_cap_values_written_in_femtofarads(ext):

@@ -140,7 +140,11 @@ $(M)/mc_schematic.json: $(B)/$(TOP).spice
 	$(PY) -m gapass.mc --worst --netlist $< --subckt $(TOP) --size $(SIZE) --view schematic --jobs $(JOBS) --out $@
 $(M)/mc_extracted.json: $(B)/$(TOP).pex.spice
 	$(PY) -m gapass.mc --worst --netlist $< --subckt $(TOP) --size $(SIZE) --view extracted --jobs $(JOBS) --out $@
-$(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json $(UNMET)
+# The committed report of what it found (gapass/mcreport.py), written before the verdict.
+$(REPORT)/monte_carlo.yaml: $(M)/mc_schematic.json $(M)/mc_extracted.json
+	$(PY) -m gapass.mcreport --size $(SIZE) --schematic $(B)/$(TOP).spice --extracted $(B)/$(TOP).pex.spice \
+	    --out $@ $^
+$(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json $(REPORT)/monte_carlo.yaml $(UNMET)
 	$(call spec_check,--mc $(M)/mc_schematic.json $(M)/mc_extracted.json --mc-scope full --size $(SIZE),$(M))
 
 # Batched sweeps against one ngspice process per deck, on the same corners and cores.

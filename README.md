@@ -14,8 +14,8 @@ items, planted faults) with the make target and the tests that show it built, an
 built. Everything else stands in the one unmet list, `unmet.yaml`: `misses` (binding rows measured
 and not met: row, view, scope, worst value, failing count) and `not_built` (item, for which sizes,
 why not yet). `make unmet` prints the whole list and fails when it and the deliverables disagree;
-CI prints it first and again as its last lines. It is empty only when every item is built and every
-row met. Today only dll-2mA exists, without its LEF, symbol, Verilog-A model or datasheet, without
+CI prints it first and again at its end, just before its last line (the wall time and the core
+count). It is empty only when every item is built and every row met. Today only dll-2mA exists, without its LEF, symbol, Verilog-A model or datasheet, without
 the transient accelerator, the .noise and delay-line benches, the sweep over N and several of the
 planted faults (the list names each), and `make mc` has not run on its present layout.
 
@@ -112,7 +112,20 @@ outline, area (a stretch row of the specification), aspect and every block's pla
   `make` runs it before extraction.
 - Extraction (`gapass/pex.py`, `gapass/pexjoin.py`): Magic's extresist resistor network joined with
   its capacitance-only extraction's capacitors, so coupling capacitance is kept (extresist alone
-  moved most of it to substrate); the netlist is written in a stable order.
+  moved most of it to substrate); the full network is written in a stable order
+  (`<top>.pexfull.spice`).
+- Reduced view (`gapass/pexreduce.py`): the netlist every extracted bench, the Monte Carlo and the
+  spec check run on (`<top>.pex.spice`). From the full network's operating point at typical (no
+  load and Imax), nodes of one net that lie within 5 uV of each other and 10 ohm are merged (so the
+  load path's straps and vias and the Kelvin sense line keep their resistance, and the gate and
+  Miller nets keep theirs above 10 ohm), inner nodes are eliminated exactly (star-mesh, capacitors
+  to the neighbours by conductance), and parallel fingers become one instance with m; the module's
+  docstring gives each bound's reason and what it moved. dll-2mA: 2366 R, 1331 C and 150 device
+  instances in, 585 R, 503 C and 92 out (`make` on 2c19e8f, 2026-12-17). `make corners` compares
+  the two (`gapass/pexcompare.py`): every figure at typical and each binding row's figures at its
+  worst extracted corner, within a tolerance per figure that the load path at x2 exceeds (dropout
+  230x, VOUT 56x, load regulation 10x its tolerance: `tests/test_pexreduce.py`, which also runs
+  the comparison itself on the build).
 
 ## The whole condition set
 

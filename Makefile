@@ -135,10 +135,12 @@ $(M)/mc_extracted.json: $(B)/$(TOP).pex.spice
 $(M)/check.json: $(M)/mc_schematic.json $(M)/mc_extracted.json $(UNMET)
 	$(call spec_check,--mc $(M)/mc_schematic.json $(M)/mc_extracted.json --mc-scope full --size $(SIZE),$(M))
 
-# Batched sweeps against one ngspice process per deck, on the same corners and cores.
+# Where the time goes (gapass/perf.py): a profile of the short form on both views and of one corner
+# of `make corners`, its figures compared with the last `make` run's when that is newer than the
+# netlist; then batched sweeps against one ngspice process per deck on the same corners and cores.
 perf: $(B)/$(TOP).spice $(B)/$(TOP).pex.spice
 	$(PY) -m gapass.perf --netlist $(B)/$(TOP).spice --netlist $(B)/$(TOP).pex.spice --subckt $(TOP) \
-	    --size $(SIZE) --jobs $(JOBS) --workdir $(B)/perf
+	    --size $(SIZE) --jobs $(JOBS) --workdir $(B)/perf --normal $(B)
 
 # Hand analysis (gapass/hand.py): first-order formulas over the devices' ngspice .op, each beside an
 # independent simulation (benches, .ac, Monte Carlo) with its ratio and band; fails on a ratio outside

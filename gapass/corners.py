@@ -104,14 +104,14 @@ def sweep(netlist, subckt, imax, view, workdir, jobs, spec=None):
     ss = spec_settings(spec)
     corners = all_corners(spec)
     js = plan_jobs(netlist, subckt, corners, imax, view, workdir, ss, batched=True, benches=list(DCAC))
-    figs, errors = run_jobs(js, jobs, ss, label=f"corners {view} DC/AC")
+    figs, errors = run_jobs(js, jobs, label=f"corners {view} DC/AC")
     if errors:
         return figs, errors
     where = transient_corners(figs, view)
     print(f"corners {view}: transient benches at {', '.join(where)}", file=sys.stderr)
     tc = [(cid, c) for cid, c in corners if cid in where]
     js = plan_jobs(netlist, subckt, tc, imax, view, workdir, ss, batched=True, benches=list(TRAN))
-    f2, e2 = run_jobs(js, jobs, ss, label=f"corners {view} transient")
+    f2, e2 = run_jobs(js, jobs, label=f"corners {view} transient")
     return figs + f2, errors + e2
 
 

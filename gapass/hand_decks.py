@@ -44,7 +44,7 @@ from .ldo import Ldo
 from .loopgain import read_loop
 from .measure import _complex_cols, _printed, _real_cols
 from .netlist import MODEL, subckt
-from .runner import _ngspice, first_error, fresh_folder, plan_jobs, run_jobs
+from .runner import _ngspice, first_error, fresh_folder, plan_jobs, run_jobs, unit_decks
 from .measure import dropout_crossing
 from .spicetext import BenchError, dut_nodes, read_subckt, split_gate
 
@@ -334,14 +334,14 @@ def bench_figures(netlist, name, cs, imax, workdir, jobs, ss):
     js = []
     for cname, benches in BENCHES.items():
         js += plan_jobs(netlist, name, [(cname, cs[cname])], imax, "schematic", workdir, ss, benches=benches)
-    figs, errors = run_jobs(js, jobs, ss, label="hand benches")
+    figs, errors = run_jobs(js, jobs, label="hand benches")
     if errors:
         raise BenchError("hand benches failed: " + "; ".join(errors[:3]))
     vals, folders = {}, {}
     for r in figs:
         vals.setdefault(r["corner"], {})[r["name"]] = r["value"] * ss["units"].get(r["unit"], 1.0)
-    for j in js:
-        for dk in j.decks:
+    for u in js:
+        for dk in unit_decks(*u):
             folders.setdefault(dk.corner_name, {})[dk.bench] = str(dk.folder)
     return vals, folders
 
@@ -369,7 +369,7 @@ def mc_vout_sigma(netlist, name, typ, imax, workdir, jobs, spec, runs):
     """sigma of VOUT at no load over `runs` fixed-seed runs at typical (gapass.mc, its op bench)."""
     from .mc import plan_mc
     js, ss = plan_mc(netlist, name, [("typical", typ, ["vout"])], imax, "schematic", workdir, runs, spec)
-    figs, errors = run_jobs(js, jobs, ss, label="hand mc")
+    figs, errors = run_jobs(js, jobs, label="hand mc")
     if errors:
         raise BenchError("hand Monte Carlo failed: " + "; ".join(errors[:3]))
     v = np.array([r["value"] for r in figs if r["name"] == "vout_noload"], dtype=float)

@@ -19,32 +19,11 @@ import sys
 from pathlib import Path
 
 from . import procs
-from .bench import PRIMARY, benches_for, dcac_control, plan, spec_settings
+from .bench import PRIMARY, benches_for, spec_settings
 from .design import SpecError, corner_id, load_spec
-from .runner import BatchJob, report_errors, run_jobs, write_json
+from .runner import Unit, report_errors, run_jobs, write_json
 
 CHUNK = 10          # runs per ngspice process: the start-up (~0.2 s) is small beside 10 runs
-
-
-class MCJob(BatchJob):
-    """Runs k0..k1-1 of one corner, one process."""
-
-    def __init__(self, folder, name, corner, runs, seed_base, decks_by_run):
-        self.folder, self.name, self.corner = Path(folder), name, corner
-        self.runs, self.seed_base, self.by_run = runs, seed_base, decks_by_run
-        self.decks = [dk for k in runs for dk in decks_by_run[k]]
-
-    def steps(self):
-        steps = []
-        for k in self.runs:
-            steps.append(f"* ---- run {k}\nsetseed {self.seed_base + k}\nreset")
-            for dk in self.by_run[k]:
-                dk.folder = self.folder / f"r{k}" / dk.bench
-                steps.append(dcac_control(dk, f"r{k}/{dk.bench}/"))
-        return steps
-
-    def header(self):
-        return self.corner, f"{self.name} Monte Carlo"
 
 
 def mismatch_corner(c, suffix):
@@ -52,29 +31,26 @@ def mismatch_corner(c, suffix):
 
 
 def plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec):
-    """MCJobs for `corners` ([(name, corner, row names or None for all)]), runs 0..runs-1 each."""
+    """Units (runner.run_unit, kind mc: runs k0..k1-1 of one corner, one process) for `corners`
+    ([(name, corner, row names or None for all)]), runs 0..runs-1 each."""
     ss = spec_settings(spec)
     mc = spec["monte_carlo"]
     jobs = []
     for name, c, rows in corners:
         mcc = mismatch_corner(c, mc["sections"])
         benches = PRIMARY if rows is None else benches_for([r for r in spec["rows"] if r["name"] in rows])
-        by_run = {}
-        for k in range(runs):
-            decks = plan(netlist, subckt, name, mcc, imax, view, workdir, ss, benches=benches)
-            for dk in decks:
-                dk.extra.update(pvt=corner_id(c), run=k)
-            by_run[k] = decks
         for k0 in range(0, runs, CHUNK):
             ks = list(range(k0, min(runs, k0 + CHUNK)))
             folder = Path(workdir) / view / "mc" / name / f"runs_{ks[0]}_{ks[-1]}"
-            jobs.append(MCJob(folder, name, mcc, ks, int(mc["seed_base"]), by_run))
+            jobs.append(Unit(dict(kind="mc", netlist=str(netlist), subckt=subckt, view=view, imax=imax,
+                                  settings=ss, corners=[[name, mcc]], benches=list(benches), runs=ks,
+                                  seed_base=int(mc["seed_base"]), pvt=corner_id(c)), folder))
     return jobs, ss
 
 
 def run_mc(netlist, subckt, corners, imax, view, workdir, runs, jobs, spec):
     js, ss = plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec)
-    return run_jobs(js, jobs, ss, label=f"mc {view}")
+    return run_jobs(js, jobs, label=f"mc {view}")
 
 
 def worst_corners_of(size, view, spec):

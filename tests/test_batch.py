@@ -5,7 +5,7 @@ from gapass.bench import DCAC, spec_settings
 from gapass.corners import all_corners
 from gapass.design import corner_id, load_spec
 from gapass.ldo import Ldo
-from gapass.runner import BatchJob, DeckJob, plan_jobs, run_jobs
+from gapass.runner import Unit, plan_jobs, run_jobs
 
 SIZE = "dll-2mA"
 SPEC = load_spec()
@@ -39,12 +39,12 @@ def test_batched_and_per_deck_agree(tmp_path):
         if way == "batched":
             # one batch per library set and temperature; joined here into one process that moves
             # temperature (option temp) and VIN (alter) between its corners
-            assert len(js) == 2 and all(isinstance(j, BatchJob) for j in js)
-            js = [BatchJob(js[0].folder.with_name("joined"), js[0].corners + js[1].corners,
-                           {**js[0].by_corner, **js[1].by_corner})]
+            assert len(js) == 2 and all(j.spec["kind"] == "batch" for j in js)
+            js = [Unit(dict(js[0].spec, corners=js[0].spec["corners"] + js[1].spec["corners"]),
+                       js[0].folder.with_name("joined"))]
         else:
-            assert len(js) == len(corners) * len(DCAC) and all(isinstance(j, DeckJob) for j in js)
-        f, errors = run_jobs(js, 2, ss, label=f"test {way}")
+            assert len(js) == len(corners) * len(DCAC) and all(j.spec["kind"] == "deck" for j in js)
+        f, errors = run_jobs(js, 2, label=f"test {way}")
         assert not errors, errors
         assert f and all(x["value"] is not None for x in f), [x for x in f if x["value"] is None]
         figs[way] = f

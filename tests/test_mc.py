@@ -4,7 +4,7 @@ runs draw different mismatch. The libraries are the kit's local-mismatch section
 from gapass import mc
 from gapass.design import default_size, load_spec
 from gapass.ldo import Ldo
-from gapass.runner import run_jobs
+from gapass.runner import run_jobs, unit_decks, unit_steps
 
 SPEC = load_spec()
 SIZE = default_size()
@@ -24,7 +24,7 @@ def run(tmp_path, chunk, runs=3):
         mc.CHUNK = old
     assert len(jobs) == -(-runs // chunk)
     text = jobs[0].folder
-    figs, errors = run_jobs(jobs, 2, ss, label="mc test")
+    figs, errors = run_jobs(jobs, 2, label="mc test")
     assert not errors
     deck = (text / "deck.sp").read_text()
     return {(f["name"], f["run"]): f["value"] for f in figs}, deck
@@ -61,5 +61,5 @@ def test_every_binding_rows_primary_bench_runs_under_monte_carlo():
     typ = {k: v for k, v in SPEC["ci_corners"]["typical"].items() if k != "why"}
     jobs, _ = mc.plan_mc("unused.sp", "blk", [("typical", typ, ["damping"])], SPEC["sizes"][SIZE]["imax"],
                          "schematic", "unused", 2, SPEC)
-    steps = "\n".join(jobs[0].steps())
+    steps = "\n".join(unit_steps(jobs[0].spec, unit_decks(*jobs[0])))
     assert steps.count("alter izout acmag=1") == 2 and steps.count("alter izout acmag=0") == 2

@@ -119,7 +119,8 @@ outline, area (a stretch row of the specification), aspect and every block's pla
     make corners   # every DC/AC bench at all 405 corners of spec.yaml's table, both views;
                    # the transient benches at a few of them
     make mc        # Monte Carlo, 500 runs, at typical and at each binding row's worst corner
-    make perf      # 20 corners batched against one ngspice process per deck: wall and core-seconds
+    make perf      # where the time goes (the short form, one corner of make corners), then
+                   # 20 corners batched against one ngspice process per deck
 
 - `make corners`: the DC/AC benches (`gapass/bench.py: DCAC`) run at all 405 corners, every
   combination of the MOS, RES and CAP sections, temperatures and VIN of `spec.yaml`, on the
@@ -177,13 +178,56 @@ outline, area (a stretch row of the specification), aspect and every block's pla
   - `make hand` 10 s (2026-12-17, date of the commit that wrote it, 8bc72dd).
   - The whole of `.ci/run` on a clean clone: its line "ci: wall time ... s on N cores", printed just
     before the unmet list that ends its output.
-- `make perf` (20 corners, 8 workers), on the first design with its old layout and extraction
-  (2026-12-16, date of the commit that wrote it, c2f3d20; no `make perf` is recorded since):
-  batched 7 processes against 200, wall 6.2 / 12.9 s and 34 / 93 core-seconds on the schematic
-  (2.1x wall, 2.7x core), 13.4 / 22.5 s and 80 / 162 core-seconds extracted (1.7x, 2.0x); every
-  figure the same both ways to 5e-8. Not the 5x aimed at: each analysis solves its operating point
-  from zero (about 0.1 s of gmin stepping, 17 of them a corner), which both ways pay; batching
-  saves the process start and parse (0.2 s a deck) and runs the VIN sweeps once per temperature.
+- `make perf` (`gapass/perf.py`) prints where the time goes, then batched against per deck, and
+  writes both with the run's command, commit, date and core count to `build/<size>/perf/perf.json`.
+  Its profile runs what `make` runs for its figures (`gapass.bench` at spec.yaml's CI corners,
+  every bench; `gapass.mc --ci`) and what `make corners` runs at one corner (typical, the DC/AC
+  benches), on both views, into its own folder, with stamps in its own decks only
+  (`gapass/stamps.py`): each ngspice process's CPU read from /proc before and after every analysis;
+  an ac run's or a transient's own operating point told from its sweep by ngspice's own statistics,
+  a dc sweep's by a one-point sweep at its start value run just before it (left out of every
+  total). The profiled figures were, to the last digit, those of the build's own `make` run (its
+  figures_<view>.json and mc_ci_<view>.json, written 2026-12-17 15:43-15:56 after 7122445, since
+  which the benches have not changed), on both views.
+  `make perf JOBS=3` on 6b07f8d, 2026-12-17, 3 workers on an 8-core machine that other work shared;
+  core-seconds (one ngspice thread a process), wall seconds of each part alone:
+
+  | view | part | processes | parse+load | op | dc | ac | tran | control | py write | py parse | total | wall s |
+  |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+  | schematic | ci bench DC/AC | 8 | 2.9 | 56.1 | 4.5 | 3.0 | 0.0 | 1.0 | 0.1 | 1.8 | 69.4 | 44 |
+  | schematic | ci bench transient | 50 | 16.4 | 15.4 | 0.0 | 0.0 | 169.1 | 0.3 | 0.2 | 3.4 | 204.8 | 106 |
+  | schematic | ci mc --ci | 8 | 18.3 | 122.8 | 19.7 | 5.9 | 0.0 | 2.0 | 0.1 | 4.8 | 173.7 | 104 |
+  | schematic | ci total | 66 | 37.7 | 194.3 | 24.2 | 8.9 | 169.1 | 3.3 | 0.4 | 10.0 | 447.9 | 254 |
+  | schematic | corners, one corner | 1 | 0.4 | 6.0 | 0.5 | 0.3 | 0.0 | 0.1 | 0.0 | 0.1 | 7.5 | 9 |
+  | extracted | ci bench DC/AC | 8 | 4.2 | 255.3 | 22.1 | 53.7 | 0.0 | 1.3 | 0.7 | 1.7 | 339.0 | 147 |
+  | extracted | ci bench transient | 50 | 22.7 | 67.9 | 0.0 | 0.0 | 1101.3 | 0.3 | 1.8 | 3.1 | 1197.0 | 478 |
+  | extracted | ci mc --ci | 8 | 29.8 | 616.9 | 107.3 | 107.4 | 0.0 | 2.7 | 0.5 | 6.8 | 871.5 | 479 |
+  | extracted | ci total | 66 | 56.7 | 940.1 | 129.4 | 161.2 | 1101.3 | 4.4 | 3.1 | 11.6 | 2407.6 | 1104 |
+  | extracted | corners, one corner | 1 | 0.6 | 30.4 | 2.9 | 5.6 | 0.0 | 0.1 | 0.1 | 0.2 | 39.9 | 45 |
+
+  parse+load: process start, netlist parse and circuit build, and the Monte Carlo `reset`s (16 and
+  26 s of it); op: every operating point, each solved from zero with gmin stepping (the .op
+  analyses, and the one each dc sweep, ac run and transient solves first); dc, ac, tran: the
+  sweeps after it; control: the control lines between analyses and the stamps; py write / py
+  parse: Python writing the decks, and reading results into figures (the damping fits among them).
+  In that run operating points and transients took 81 % of the short form's core-seconds on the
+  schematic and 85 % extracted, and the ac runs' own operating points half of all operating points
+  (96 of 194 s, 465 of 940 s); the ac sweeps themselves 2 % and 7 %, Python 2 % and 0.6 %. The one
+  corner of `make corners` counts whole the three benches that sweep VIN, which a sweep shares
+  between the three VIN corners of a temperature.
+- Batched against per deck, the same run: the DC/AC benches at the table's first 20 corners, 7
+  processes against 220, 84 / 170 core-seconds on the schematic (2.02x; wall 40 / 63 s, 1.58x) and
+  581 / 849 extracted (1.46x; wall 254 / 295 s, 1.16x); every figure the same both ways within
+  perf's limits (largest 5.3e-3 on a fitted damping figure against 2e-2, 9.8e-8 on the others
+  against 1e-5). Not the 5x aimed at: both ways pay every operating point, which the profile shows
+  is most of the time; batching saves the process start and parse and runs the VIN sweeps once per
+  temperature. The 7 batches kept the 3 workers 76 % busy (581 core-seconds in 254 s), the 220 decks
+  96 %: hence the lower wall ratio.
+- Every sweep is a list of units of work, `runner.run_unit(spec, folder)`: a plain function of
+  plain data (netlist path, subckt, view, corners, benches; Monte Carlo runs and seed) that writes
+  only into its folder and returns plain data (figure records, error lines), mapped by a thread
+  pool. A spec read back from JSON or a pickle writes the same deck (`tests/test_perf.py`); no
+  other scheduler has run them yet.
 
 ## Hand analysis
 

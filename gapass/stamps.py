@@ -16,7 +16,8 @@ What the instrumented deck does, around every analysis line (op, dc, ac, tran, n
 plus `shell stamp.sh start` as the first line of .control and `shell stamp.sh end` as its last.
 stamp.sh walks up from itself to the ngspice process and appends `<label> <wall s> <utime> <stime>`
 of that process (clock ticks, /proc/<pid>/stat) to stamps.txt in the run folder. A stamp straight
-from the control line (`shell echo $(date ...)`) does not work: ngspice expands `$` itself.
+from the control line (`shell echo $(date ...)`) does not work: ngspice reads `$(date` as one of
+its own variables ("Error: (date: no such variable.") before the shell sees the line.
 
 How the CPU of one process is split (core-seconds; `read`):
 - parse and load: its CPU at `start` (process start, .spiceinit and OSDI, netlist parse and

@@ -102,7 +102,7 @@ def run_points(netlist, subckt, points, imax, workdir, jobs, ss, label):
     for name, c, benches in points:
         js += plan_jobs(Path(netlist).resolve(), subckt, [(name, c)], imax, "extracted",
                         Path(workdir) / name, ss, True, benches)
-    return run_jobs(js, jobs, ss, label)
+    return run_jobs(js, jobs, label)
 
 
 def main(argv=None):

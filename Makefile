@@ -1,8 +1,9 @@
 SHELL := /bin/bash
 # gapass: `make` builds the default size from netlist to signed-off, extracted and re-simulated
 # layout (the short form: spec.yaml's CI corners on both views and a 40-run Monte Carlo) and prints
-# its table of figures; `make corners` and `make mc` are the full condition set; `make test` runs
-# the tests. Each makes the venv on first use.
+# its table of figures; `make schematic-check` is the same spec check on the schematic view alone,
+# before any layout; `make corners` and `make mc` are the full condition set; `make test` runs the
+# tests. Each makes the venv on first use.
 
 # The kit's LVS runner and Magic take paths as words: a checkout path with a space is refused here,
 # before any tool runs, rather than failing later with a misleading "mismatch".
@@ -16,6 +17,7 @@ B       ?= build/$(SIZE)
 ifneq ($(words $(B)),1)
 $(error gapass: the build folder "$(B)" holds a space; give B without spaces)
 endif
+S       := $(B)/schematic
 C       := $(B)/corners
 M       := $(B)/mc
 REPORT  := reports/$(SIZE)
@@ -39,7 +41,7 @@ if [ $$rc -ne 0 ]; then cat $(2)/check.txt; echo "make: the spec check failed (t
 exit $$rc
 endef
 
-.PHONY: all validate venv netlist layout layout-check drc lvs pex bench check corners mc perf unmet hand test clean
+.PHONY: all validate venv netlist layout layout-check drc lvs pex bench check schematic-check corners mc perf unmet hand test clean
 .DELETE_ON_ERROR:
 
 # `make` with nothing left to do prints the last table again.
@@ -107,6 +109,17 @@ $(B)/mc_ci_extracted.json: $(B)/$(TOP).pex.spice
 check: $(B)/check.json
 $(B)/check.json: $(B)/figures.json $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json $(UNMET)
 	$(call spec_check,$(B)/figures.json --mc $(B)/mc_ci_schematic.json $(B)/mc_ci_extracted.json --mc-scope ci,$(B))
+
+# Pre-layout: the same spec check on the schematic view alone (the CI corners' benches and the CI
+# Monte Carlo on the schematic netlist; no layout, DRC, LVS, extraction or extracted benches), for
+# a change of the circuit before its layout is drawn. Only the schematic view's unmet entries are
+# held against it. Not the sign-off: `make check` checks both views.
+schematic-check: $(S)/check.json
+	@cat $(S)/check.txt
+	@echo "(this table: $(S)/check.txt; the schematic view only)"
+$(S)/check.json: $(B)/figures_schematic.json $(B)/mc_ci_schematic.json $(UNMET)
+	@mkdir -p $(S)
+	$(call spec_check,$(B)/figures_schematic.json --mc $(B)/mc_ci_schematic.json --mc-scope ci --views schematic,$(S))
 
 # The whole condition set: all corners of spec.yaml's table on both views, the committed
 # worst-corner report, and the spec check over everything.

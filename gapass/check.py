@@ -2,6 +2,11 @@
 
 Scopes: the CI short form (spec.yaml's ci_corners), the full corner sweep (`make corners`, every
 corner of the table: --full) and Monte Carlo (--mc: statistics per row, view and corner).
+Views (--views): both by default (the sign-off, `make check`); `--views schematic` is the
+pre-layout check (`make schematic-check`: a change of the circuit held against the spec table
+before its layout is drawn). A check of one view judges that view's figures and holds only that
+view's unmet entries against them: the other view's entries are printed, marked as not checked,
+and neither pass nor fail it.
 
 The unmet list (unmet.yaml) holds two lists. `misses` names each binding miss: row, view, where
 (corners | mc), the worst corner (for mc: the Monte Carlo corner), the worst value there, and how
@@ -41,6 +46,7 @@ from .design import ROOT, SpecError, load_spec
 from .procs import write_whole
 
 UNMET = ROOT / "unmet.yaml"
+VIEWS = ("schematic", "extracted")
 # An unmet entry's worst value holds to this fraction of the row's scale (the half window, or
 # the limit): room for the entry's rounding and for the last digits of another machine, far
 # below any change of the circuit worth a look.
@@ -363,8 +369,8 @@ def render(table):
     return "\n".join("  ".join(str(c).ljust(w[i]) for i, c in enumerate(l)).rstrip() for l in lines)
 
 
-def render_summary(table, corners):
-    """One line per figure: each corner's schematic / extracted value side by side."""
+def render_summary(table, corners, views=VIEWS):
+    """One line per figure: each corner's value in each view checked (schematic / extracted)."""
     vals, order = {}, []
     for e in table:
         key = (e["row"], e["figure"], e["unit"], shown_limit(e))
@@ -372,13 +378,14 @@ def render_summary(table, corners):
             vals[key] = {}
             order.append(key)
         vals[key][(e["corner"], e["view"])] = e
-    head = ["figure", "unit", "limit"] + [f"{c} sch / ext" for c in corners]
+    short = {"schematic": "sch", "extracted": "ext"}
+    head = ["figure", "unit", "limit"] + [f"{c} {' / '.join(short[v] for v in views)}" for c in corners]
     lines = [head]
     for key in order:
         cells = []
         for c in corners:
             pair = []
-            for v in ("schematic", "extracted"):
+            for v in views:
                 e = vals[key].get((c, v))
                 pair.append("-" if e is None else "n/a" if e["value"] is None else
                             f"{e['value']:.4g}{'' if e['passed'] else '*'}")
@@ -389,9 +396,9 @@ def render_summary(table, corners):
     return out + "\n(* misses its limit; - not run at that corner)"
 
 
-def render_unmet(unmet, spec=None):
+def render_unmet(unmet, spec=None, views=VIEWS):
     """The whole unmet list (load_unmet's {misses, not_built}): the measured misses, then the
-    deliverables not built yet."""
+    deliverables not built yet. A miss of a view this check did not measure says so."""
     from .deliverables import render_not_built
     misses, not_built = unmet["misses"], unmet["not_built"]
     if not misses and not not_built:
@@ -401,8 +408,9 @@ def render_unmet(unmet, spec=None):
     for u in misses:
         scope = (f"{u.get('failing')} of the corners" if u.get("where") == "corners"
                  else f"Monte Carlo, {u.get('failing')} of {u.get('runs')} runs")
+        unchecked = "" if u.get("view") in views else f" (the {u.get('view')} view: not checked by this run)"
         out.append(f"  - not met: {u.get('row')} ({u.get('view')}): worst {u.get('worst')} at {u.get('corner')}, "
-                   f"{scope} failing. {u.get('why', '')}".rstrip())
+                   f"{scope} failing{unchecked}. {u.get('why', '')}".rstrip())
     if not_built:
         out += render_not_built(spec or load_spec(), not_built)
     return "\n".join(out)
@@ -524,7 +532,9 @@ def main(argv=None):
     ap.add_argument("--mc-runs", type=int, help="instead of --mc-scope: every corner in the files holds this many runs")
     ap.add_argument("--size", help="the size (for --mc-scope full: its committed worst-corner report)")
     ap.add_argument("--unmet", default=str(UNMET))
-    ap.add_argument("--views", default="schematic,extracted")
+    ap.add_argument("--views", default=",".join(VIEWS),
+                    help="the views to judge, comma-separated (default: both, the sign-off; schematic: "
+                         "the pre-layout check, which holds only the schematic view's unmet entries)")
     ap.add_argument("--full", action="store_true", help="the figures cover the whole corner table")
     ap.add_argument("--out", help="write the table as JSON here")
     ap.add_argument("--propose-unmet", action="store_true",
@@ -545,6 +555,9 @@ def main(argv=None):
         figures = [f for p in a.figures for f in _read_json_list(p, "figures")]
         records = [r for p in a.mc for r in _read_json_list(p, "Monte Carlo")]
         views = a.views.split(",")
+        if not views or len(set(views)) != len(views) or not set(views) <= set(VIEWS):
+            raise SpecError(f"--views {a.views}: give {' and/or '.join(VIEWS)}, comma-separated, each once")
+        views = [v for v in VIEWS if v in views]
         corners = None if a.full else list(spec["ci_corners"])     # the short form: every CI corner
         table, failures = evaluate(figures, spec, misses, corners, views, full=a.full) if figures else ([], [])
         if a.full and figures:
@@ -563,7 +576,7 @@ def main(argv=None):
     if table and not a.full:
         print(render(table))
         print()
-        print(render_summary(table, corners))
+        print(render_summary(table, corners, views))
         print()
     if table:
         n = len({e["corner"] for e in table})
@@ -575,15 +588,21 @@ def main(argv=None):
               f"sigma lies inside its limit):")
         print(render_mc(stats, spec))
         print()
-    print(render_unmet(unmet, spec))
+    print(render_unmet(unmet, spec, views))
+    only = [v for v in VIEWS if v not in views]
+    if only:
+        print(f"\nviews checked: {', '.join(views)} only; the {', '.join(only)} view was not checked "
+              f"(not the sign-off: `make check` checks both views)")
     if a.out:
-        write_whole(a.out, json.dumps(dict(table=table, mc=stats, failures=failures), indent=1, default=str))
+        write_whole(a.out, json.dumps(dict(views=views, table=table, mc=stats, failures=failures), indent=1,
+                                      default=str))
+    scope = "" if not only else f" ({', '.join(views)} view only)"
     if failures:
-        print("\nspec check FAILED:")
+        print(f"\nspec check FAILED{scope}:")
         for f in failures:
             print("  " + f)
         return 1
-    print("\nspec check passed")
+    print(f"\nspec check passed{scope}")
     return 0
 
 

@@ -242,3 +242,29 @@ def test_unknown_row_in_unmet_list_fails():
     _, failures = evaluate(all_passing(), spec, [dict(row="nonesuch", corner="typical", view="schematic",
                                                       where="corners")], CORNERS, VIEWS)
     assert any("nonesuch" in f for f in failures)
+
+
+def test_a_check_of_one_view_holds_only_that_views_unmet_entries():
+    """The schematic view alone (`make schematic-check`, before a layout exists): an entry of the
+    extracted view is not held against it (no "now passes", no "not measured"), and an entry of
+    one view does not excuse a miss in the other."""
+    row = next(r for r in spec["rows"] if r["name"] == "iq")
+    _, hi = limit_of(row)
+    sch = [f for f in all_passing() if f["view"] == "schematic"]
+    ext_entry = iq_entry(hi * 1.5)                                    # view: extracted
+    assert evaluate(sch, spec, [ext_entry], CORNERS, ["schematic"])[1] == []
+    _, failures = evaluate(sch, spec, [ext_entry], CORNERS, VIEWS)    # both views asked of the same figures
+    assert failures and all("/extracted is not measured" in f for f in failures), failures
+    missed = with_value(sch, "iq", "typical", "schematic", hi * 1.5)
+    _, failures = evaluate(missed, spec, [ext_entry], CORNERS, ["schematic"])
+    assert len(failures) == 1 and "iq misses at 1 corner(s) in the schematic view" in failures[0], failures
+    assert evaluate(missed, spec, [iq_entry(hi * 1.5, view="schematic")], CORNERS, ["schematic"])[1] == []
+    # Monte Carlo: the extracted view's entry (the real unmet list has one) is held only against
+    # extracted runs; schematic runs that hold pass, schematic runs that miss fail
+    mc_entry = dict(row="iq", view="extracted", where="mc", corner="typical", worst=hi * 1.2, failing=1, runs=40)
+    holds = np.full(40, hi * 0.5) + np.linspace(-1, 1, 40)
+    assert judge_mc(mc_stats(mc_records(holds), spec), spec, [mc_entry]) == []
+    one_out = holds.copy()
+    one_out[3] = hi * 1.2
+    failures = judge_mc(mc_stats(mc_records(one_out), spec), spec, [mc_entry])
+    assert len(failures) == 1 and "(schematic) does not hold" in failures[0], failures

@@ -27,6 +27,7 @@ its tests; `make test` (the whole suite) fails when a test of a built item did n
 Set-up and use, on a fresh machine (the first call of either makes the Python 3.11 venv):
 
     make          # the default size (dll-2mA): netlist, layout, DRC, LVS, extraction, benches, spec table
+    make schematic-check   # before a layout: the spec table on the schematic view alone
     make test     # the tests (builds what they need first)
 
 Needs on PATH: ngspice 45, KLayout 0.30, Magic 8.3, python3.11 (no step runs Netgen); the kit at
@@ -38,6 +39,13 @@ benches (`.spice`), the extracted netlist (`.pex.spice`; its capacitance-only re
 `.conly.spice`), the DRC and LVS reports, every figure in
 `figures.json` (CI corners) and `mc_ci_*.json` (CI Monte Carlo), and the spec table in `check.txt` /
 `check.json`. `make` with nothing left to do prints that table again.
+
+`make schematic-check` is the pre-layout check of a change of the circuit: the netlist, the benches
+at the CI corners and the CI Monte Carlo on the schematic view, and the spec check over that view
+alone (`build/dll-2mA/schematic/check.txt` / `check.json`); no layout, DRC, LVS, extraction or
+extracted-view bench runs. It holds only the schematic view's entries of the unmet list against
+the figures (the others are printed, marked as not checked) and says in its table and verdict that
+it checked the schematic view only. It is not the sign-off: `make` checks both views.
 
 ## What is built
 

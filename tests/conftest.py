@@ -2,8 +2,19 @@ import os
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture(scope="session")
+def main_build(tmp_path_factory):
+    """main_build(*targets): build/<default size> with those make targets up to date (tests/mainbuild.py)."""
+    from mainbuild import main_build as build
+    home = tmp_path_factory.mktemp("main_build")
+    return lambda *targets: build(*targets, tmp=home)
+
 
 # Outcomes of this session's tests, by node id, for the deliverables' evidence (below).
 OUTCOMES = {}

@@ -4,7 +4,10 @@ net split into subnodes by milliohm resistors, the Miller capacitor on its own s
 the schematic's figures to the simulator's precision. (rhigh bodies stay on VSS here: floating
 them, as Magic does, removes their substrate capacitance and moved PM by about 0.06 deg.) The
 extracted-style case written for the tests in tests/cases (not Magic's output; floating bodies,
-real parasitics) must run through every bench with agreeing cross-checks."""
+real parasitics) must run through every bench with agreeing cross-checks. The schematic's figures
+are those `make` measured at the typical corner (build/dll-2mA, tests/mainbuild.py); the
+rewritten netlist runs here."""
+import json
 import math
 from pathlib import Path
 
@@ -59,14 +62,24 @@ def run(net, sub, view, workdir):
     return {f["name"]: f for f in figs}
 
 
+def made(main):
+    """The schematic's figures at the typical corner, as `make` measured them (the same benches
+    that run() runs, on the schematic of record)."""
+    figs = [f for f in json.loads((main / "figures_schematic.json").read_text()) if f["corner"] == TYPICAL]
+    assert figs and all(f["value"] is not None and math.isfinite(f["value"]) for f in figs), \
+        [f for f in figs if f["value"] is None]
+    return {f["name"]: f for f in figs}
+
+
 @pytest.fixture(scope="module")
-def both(tmp_path_factory):
+def both(tmp_path_factory, main_build):
     d = tmp_path_factory.mktemp("ports")
+    main = main_build(f"build/{SIZE}/figures_schematic.json")
     ldo = Ldo(SIZE)
-    sch, ext = d / "sch.sp", d / "ext.sp"
-    sch.write_text(ldo.spice())
+    assert (main / f"{ldo.name}.spice").read_text() == ldo.spice()     # the schematic of record
+    ext = d / "ext.sp"
     ext.write_text(extractor_style(ldo))
-    return run(sch, ldo.name, "schematic", d / "run"), run(ext, "blk_ext", "extracted", d / "run"), ext
+    return made(main), run(ext, "blk_ext", "extracted", d / "run"), ext
 
 
 def test_rewritten_netlist_has_other_pins_and_names(both):

@@ -1,7 +1,9 @@
 """The benches on the schematic of record at every CI corner: every spec figure is measured, in the
 spec's unit, with a plausible sign and size, and each independent second measurement agrees with
 its primary tightly enough to catch a factor of 2, a swapped sign, the wrong edge of the load step,
-the overshoot for the undershoot and the best point of a band for the worst."""
+the overshoot for the undershoot and the best point of a band for the worst. The figures and the
+run folders are those of the benches `make` ran (build/dll-2mA, tests/mainbuild.py)."""
+import json
 import math
 
 import numpy as np
@@ -18,17 +20,13 @@ SPEC_FPSRR = next(float(r["freq_hz"]) for r in SPEC["rows"] if r["name"] == "psr
 
 
 @pytest.fixture(scope="module")
-def bench_run(tmp_path_factory):
-    d = tmp_path_factory.mktemp("bench")
-    ldo = Ldo(SIZE)
-    net = d / f"{ldo.name}.sp"
-    net.write_text(ldo.spice())
-    figs = []
-    for name, c in SPEC["ci_corners"].items():
-        corner = {k: v for k, v in c.items() if k != "why"}
-        figs += bench.run_benches(net, ldo.name, name, corner, SPEC["sizes"][SIZE]["imax"], "schematic",
-                                  d / "run", jobs=2)
-    return figs, d / "run" / "schematic"
+def bench_run(main_build):
+    """The benches `make` ran on the schematic at every CI corner (build/dll-2mA, which `make test`
+    makes first: figures_schematic.json and the run folders under bench/schematic, read here)."""
+    main = main_build(f"build/{SIZE}/figures_schematic.json")
+    figs = json.loads((main / "figures_schematic.json").read_text())
+    assert {f["corner"] for f in figs} == set(SPEC["ci_corners"]) and {f["view"] for f in figs} == {"schematic"}
+    return figs, main / "bench" / "schematic"
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,10 @@
 """What `make` leaves in build/<size>/: every view and report, every figure at every CI corner in
-both views, sign-off verdicts, and the independent measurements agreeing with the primary ones."""
+both views, sign-off verdicts, and the independent measurements agreeing with the primary ones.
+The build is the one `make test` makes first (`make check`), brought up to date by make when
+pytest runs alone (tests/mainbuild.py)."""
 import json
+
+import pytest
 
 from gapass.bench import crosscheck
 from gapass.design import ROOT, default_size, load_spec
@@ -12,9 +16,14 @@ TOP = Ldo(SIZE).name
 spec = load_spec()
 
 
+@pytest.fixture(scope="module", autouse=True)
+def build(main_build):
+    assert main_build("check") == B
+
+
 def load(name):
     p = B / name
-    assert p.exists(), f"{p} is missing: run `make` first (make test does)"
+    assert p.exists(), f"{p} is missing after `make check`"
     return json.loads(p.read_text())
 
 
@@ -89,9 +98,6 @@ def test_layout_is_no_worse_than_2_to_1_and_its_checks_passed():
 
 
 def test_committed_layout_report_is_this_layout():
-    """reports/<size>/layout.yaml (outline, area, aspect, blocks) is what the layout gives now."""
-    from gapass import layout
-    ly, top, _straps, blocks = layout.build(SIZE)
-    bb = top.dbbox()
-    want = layout.report(SIZE, round(bb.width(), 3), round(bb.height(), 3), blocks)
-    assert (ROOT / "reports" / SIZE / "layout.yaml").read_text() == want
+    """reports/<size>/layout.yaml (outline, area, aspect, blocks) is what the layout gives now: the
+    report the layout step wrote beside the build's GDS (make keeps it as new as its sources)."""
+    assert (ROOT / "reports" / SIZE / "layout.yaml").read_text() == (B / "layout.yaml").read_text()

@@ -2,7 +2,10 @@
 garbled, a missing or garbled unmet list, a Monte Carlo file with fewer runs than spec.yaml asks
 or without a figure of its rows, a full sweep short of a corner. Each fails with one line and a
 non-zero exit, through `make check` (on copies of the real build's figures in a build folder of
-its own) and, for no arguments at all (make always passes some), through the command."""
+its own) and, for no arguments at all (make always passes some), through the command. The
+pre-layout check (`make schematic-check`) passes on the real build's schematic view with the
+real unmet list, whose extracted-view entry it does not hold against it, and fails on a schematic
+figure past its limit that the list does not hold."""
 import json
 import os
 import shutil
@@ -17,6 +20,8 @@ from gapass.design import ROOT, SpecError, default_size, load_spec
 SIZE = default_size()
 BUILD = ROOT / "build" / SIZE
 INPUTS = ("figures.json", "mc_ci_schematic.json", "mc_ci_extracted.json")
+# what each target's spec check reads
+HELD = {"check": INPUTS, "schematic-check": ("figures_schematic.json", "mc_ci_schematic.json")}
 spec = load_spec()
 
 
@@ -27,30 +32,29 @@ def run_check(*args):
 
 
 @pytest.fixture
-def b(tmp_path):
+def b(tmp_path, main_build):
     """A build folder holding copies of the real build's spec-check inputs."""
-    missing = [n for n in INPUTS if not (BUILD / n).exists()]
-    assert not missing, f"{missing} missing in {BUILD}: run `make` first (make test does)"
+    main_build("check")
     d = tmp_path / "b"
     d.mkdir()
-    for n in INPUTS:
+    for n in sorted({n for names in HELD.values() for n in names}):
         shutil.copy(BUILD / n, d / n)
     return d
 
 
-def make_check(b, tmp_path, unmet=None):
-    """`make check` in B=b with its three inputs held as they are (-o: never remade from the
-    netlist), so that only the spec check runs on them."""
+def make_check(b, tmp_path, unmet=None, target="check"):
+    """`make check` (or `make schematic-check`) in B=b with its inputs held as they are (-o: never
+    remade from the netlist), so that only the spec check runs on them."""
     env = {k: v for k, v in os.environ.items()
            if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "B", "SIZE", "JOBS", "UNMET", "GAPASS_SPEC", "GAPASS_DESIGN")}
     home = tmp_path / "home"
     home.mkdir(exist_ok=True)
     env.update(PDK="ihp-sg13g2", HOME=str(home))
-    held = [f"--old-file={b / n}" for n in INPUTS]
+    held = [f"--old-file={b / n}" for n in HELD[target]]
     extra = []
     if unmet is not None:
         extra = [f"UNMET={unmet}", f"--old-file={unmet}"]
-    r = subprocess.run(["make", "-C", str(ROOT), "check", f"B={b}", *held, *extra], env=env,
+    r = subprocess.run(["make", "-C", str(ROOT), target, f"B={b}", *held, *extra], env=env,
                        capture_output=True, text=True, timeout=600)
     return r.returncode, r.stdout + r.stderr
 
@@ -66,6 +70,38 @@ def test_the_real_inputs_pass_through_make(b, tmp_path):
     rc, out = make_check(b, tmp_path)
     assert rc == 0, out[-3000:]
     assert (b / "check.json").exists() and (b / "check.txt").read_text().rstrip().endswith("spec check passed")
+
+
+def test_the_real_schematic_inputs_pass_the_schematic_check_through_make(b, tmp_path):
+    """The real unmet list holds a miss of the extracted view (Monte Carlo): the schematic view's
+    check prints it as not checked and neither passes nor fails on it."""
+    assert any(u["view"] == "extracted" for u in check.load_unmet()["misses"])
+    rc, out = make_check(b, tmp_path, target="schematic-check")
+    assert rc == 0, out[-3000:]
+    text = (b / "schematic" / "check.txt").read_text()
+    assert text.rstrip().endswith("spec check passed (schematic view only)"), text[-3000:]
+    assert "(the extracted view: not checked by this run)" in text, text[-3000:]
+    assert json.loads((b / "schematic" / "check.json").read_text())["views"] == ["schematic"]
+    assert not (b / "check.json").exists()
+
+
+def test_a_schematic_miss_not_listed_fails_the_schematic_check_through_make(b, tmp_path):
+    p = b / "figures_schematic.json"
+    recs = json.loads(p.read_text())
+    r = next(r for r in recs if (r["name"], r["corner"]) == ("iq", "typical"))
+    r["value"] = 60.5                                       # iq <= 60 uA
+    p.write_text(json.dumps(recs))
+    rc, out = make_check(b, tmp_path, target="schematic-check")
+    assert rc != 0, out[-3000:]
+    assert f"make: the spec check failed (table: {b}/schematic/check.txt)" in out, out[-3000:]
+    assert "  binding row iq misses at 1 corner(s) in the schematic view (worst iq 60.5 uA at typical)" in out, out[-3000:]
+    assert not (b / "schematic" / "check.json").exists()
+
+
+def test_views_other_than_schematic_and_extracted_fail(b):
+    for views in ("schematic,schematic", "layout", ""):
+        rc, out, err = run_check(b / "figures_schematic.json", "--views", views)
+        assert rc != 0 and err.startswith(f"check: --views {views}: give schematic and/or extracted"), err
 
 
 @pytest.mark.parametrize("name", INPUTS)

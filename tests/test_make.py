@@ -2,12 +2,16 @@
 and leaves no target that looks complete; a run stopped by Ctrl-C takes its ngspice processes with
 it. Each make runs in a build folder of its own (B=<tmp>), with HOME an empty temporary folder.
 
-The full-flow cases: a spec miss builds the whole flow with a faulty design.yaml copy; `make` with
-nothing left to do reuses the real design's build that `make test` makes first (or builds it,
-alongside, when pytest runs alone)."""
+Nothing here runs a whole flow. What the real design's build (build/dll-2mA, which `make test`
+makes first; tests/mainbuild.py) already holds is taken from it: its layout for the layout check
+on the nominal layout, its schematic figures for the bench step's rerun to match, its extracted
+view's figures beside a spec miss, the whole build for `make` with nothing to do. A changed design runs only the steps its gate needs: the spec miss (a faulty
+design.yaml copy) runs netlist, the schematic view's benches and CI Monte Carlo and the spec check
+(`make schematic-check`), and `make check` then merges and checks those figures."""
 import json
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -20,27 +24,12 @@ import yaml
 
 from gapass.flow import netlist
 from gapass.runner import first_error
+from mainbuild import JOBS, ROOT, SIZE, TOP, make_env
 from procwatch import living
 
-ROOT = Path(__file__).resolve().parent.parent
-SIZE = "dll-2mA"
-TOP = "ldo_dll_2mA"
-JOBS = 2
 STEP_TIMEOUT_S = 900           # one short make (DRC, LVS, a bench)
-FLOW_TIMEOUT_S = 3 * 3600      # the whole flow on a loaded machine
+SCHEMATIC_TIMEOUT_S = 3600     # netlist, schematic benches and CI Monte Carlo on a loaded machine
 POLLS, POLL_S = 600, 0.1       # bounds by count; a slow machine only polls longer
-# make's own variables and the loaders' file overrides that must not leak in from the caller
-# (e.g. `make test` passes MAKEFLAGS down; a FAULT or SIZE in the environment would be used by ?=)
-NOT_INHERITED = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS", "B", "FAULT",
-                 "SIZE", "JOBS", "GAPASS_DESIGN", "GAPASS_SPEC")
-
-
-def make_env(tmp, **extra):
-    env = {k: v for k, v in os.environ.items() if k not in NOT_INHERITED}
-    home = Path(tmp) / "home"
-    home.mkdir(parents=True, exist_ok=True)
-    env.update(PDK="ihp-sg13g2", HOME=str(home), **extra)
-    return env
 
 
 def start_make(b, *args, env):
@@ -102,10 +91,18 @@ def test_make_lvs_stops_on_a_gate_source_short(tmp_path):
     assert not (b / "lvs.ok").exists()
 
 
-def test_make_layout_check_passes_the_nominal_layout(tmp_path):
+def test_make_layout_check_passes_the_nominal_layout(tmp_path, main_build):
+    """The nominal layout is the real design's (build/dll-2mA's GDS and its straps record, copied
+    and the GDS held as it is): make runs the layout check alone on it, no layout step."""
+    main = main_build("layout")
     b = tmp_path / "b"
-    rc, out = make(b, "layout-check", env=make_env(tmp_path))
+    b.mkdir()
+    for name in (f"{TOP}.gds", f"{TOP}.straps.json"):
+        shutil.copy2(main / name, b / name)
+    rc, out = make(b, "layout-check", f"--old-file={b / f'{TOP}.gds'}", env=make_env(tmp_path))
     assert rc == 0, out
+    ran = recipes_run(out)
+    assert ran and all(r.startswith(".venv/bin/python -m gapass.layout_check ") for r in ran), out
     assert "layout_check rings: ok" in out and "layout_check straps: ok" in out, out
     assert (b / "layout_check.ok").exists()
 
@@ -134,7 +131,10 @@ def test_make_layout_check_stops_on_a_planted_fault(tmp_path, fault, says):
 FAILED_DECK = re.compile(r"FAILED (\S+): (\w+): .*; first error in the log: (.+)$", re.M)
 
 
-def test_make_bench_stops_on_a_failing_deck_and_recovers_without_clean(tmp_path):
+def test_make_bench_stops_on_a_failing_deck_and_recovers_without_clean(tmp_path, main_build):
+    """The bench step on a netlist with one device's model misspelt, then on the good netlist again
+    in the same folder: the rerun must give the figures the real design's build holds (the same
+    netlist, the same bench step), not only figures."""
     b = tmp_path / "b"
     env = make_env(tmp_path)
     spice = b / f"{TOP}.spice"
@@ -171,24 +171,28 @@ def test_make_bench_stops_on_a_failing_deck_and_recovers_without_clean(tmp_path)
     assert figs and all(f["view"] == "schematic" for f in figs)
     vout = [f for f in figs if f["name"] == "vout_noload" and f["corner"] == "typical"]
     assert len(vout) == 1 and 0.8 < vout[0]["value"] < 1.0, vout
+    main = main_build(f"build/{SIZE}/figures_schematic.json")
+    assert (main / f"{TOP}.spice").read_text() == good
+    want = {(f["name"], f["corner"]): f["value"] for f in json.loads((main / "figures_schematic.json").read_text())}
+    got = {(f["name"], f["corner"]): f["value"] for f in figs}
+    assert got.keys() == want.keys()
+    differ = {k: (got[k], want[k]) for k in want if got[k] != pytest.approx(want[k], rel=1e-9, abs=1e-15)}
+    assert not differ, differ
 
 
 # ---------------------------------------------------------------------------------------------
-# The whole flow: a spec miss, and `make` with nothing left to do
+# The spec check on a changed design, and `make` with nothing left to do
 # ---------------------------------------------------------------------------------------------
-
-SPEC_MISS = "test_make_check_stops_on_a_spec_miss"
-NOTHING_TO_DO = "test_make_with_nothing_to_do_prints_the_last_table"
-
 
 def spec_miss_design(path):
     """design.yaml with one divider segment more at the bottom: VOUT = VREF (1 + 4/5) = 0.81 V, far
     outside 0.9 V +-2 %. Schematic and layout come from the same parameters, so DRC and LVS stay
-    clean and only the spec check can catch it (4 + 5 is an odd row: the divider cell takes its VSS
-    pin up a riser, so the flow also draws that case). (One more at the top asks for a VOUT near
-    VIN 1.08 V at the low-VIN corners: at 3 + 3, n_top 4 asked for 1.05 V, the loop-gain deck found
-    no crossover and the load-step deck no settled VOUT, and make stopped at the bench step, before
-    any layout and before the spec check.)"""
+    clean and only the spec check can catch it (the whole flow on this copy, the `make check` of
+    the test these replace, on 443248a, 2026-12-17: DRC and LVS passed and the spec check stopped
+    make on this row). The schematic view alone shows the miss, so no layout of it is drawn here.
+    (One more at the top asks for a VOUT near VIN 1.08 V at the low-VIN corners: at 3 + 3, n_top 4
+    asked for 1.05 V, the loop-gain deck found no crossover and the load-step deck no settled VOUT,
+    and make stopped at the bench step, before the spec check.)"""
     data = yaml.safe_load((ROOT / "design.yaml").read_text())
     div = data[SIZE]["divider"]
     assert (div["n_top"], div["n_bottom"]) == (4, 4), div      # the fault below assumes this design
@@ -197,56 +201,65 @@ def spec_miss_design(path):
     return path
 
 
+VOUT_MISS = r"^vout +vout_noload +typical +schematic +0\.8[01]\d* .* miss$"
+
+
 @pytest.fixture(scope="module")
-def flows(request, tmp_path_factory):
-    """The full-flow builds the selected tests need, started together:
-    name -> (B, exit code, output, time the builds started)."""
-    selected = {item.originalname for item in request.session.items if item.module is request.module}
-    d = tmp_path_factory.mktemp("flows")
-    since = time.time() - 2            # sources touched after this are newer than the build
-    started = {}
-    if SPEC_MISS in selected:
-        env = make_env(d, GAPASS_DESIGN=str(spec_miss_design(d / "design.yaml")))
-        started["miss"] = (d / "miss", start_make(d / "miss", "check", env=env))
-    done = {}
-    if NOTHING_TO_DO in selected:
-        # `make test` builds the default size's check first: that build is the real design's whole
-        # flow, so the case reuses it (another flow beside the spec miss's doubled CI's time on 2
-        # cores); sources saved since it are held old below. Without it (pytest run alone), build.
-        main = ROOT / "build" / SIZE
-        if (main / "check.json").exists():
-            done["good"] = (main, 0, "", (main / "check.json").stat().st_mtime - 2)
-        else:
-            started["good"] = (d / "good", start_make(d / "good", "check", env=make_env(d)))
-    t0 = time.monotonic()
-    try:
-        for name, (b, proc) in started.items():
-            left = max(1, FLOW_TIMEOUT_S - (time.monotonic() - t0))
-            done[name] = (b, *finish(proc, left), since)
-    finally:
-        for _b, proc in started.values():
-            if proc.poll() is None:
-                os.killpg(proc.pid, signal.SIGKILL)
-                proc.wait()
-    return done
+def spec_miss(tmp_path_factory):
+    """`make schematic-check` on the faulty design.yaml copy in a build folder of its own:
+    (B, the make environment, exit code, output)."""
+    d = tmp_path_factory.mktemp("miss")
+    env = make_env(d, GAPASS_DESIGN=str(spec_miss_design(d / "design.yaml")))
+    b = d / "b"
+    rc, out = make(b, "schematic-check", env=env, timeout=SCHEMATIC_TIMEOUT_S)
+    return b, env, rc, out
 
 
-def test_make_check_stops_on_a_spec_miss(flows):
-    b, rc, out, _ = flows["miss"]
+def test_make_schematic_check_stops_on_a_spec_miss(spec_miss):
+    """The pre-layout check runs the schematic view's steps only, and stops make on the miss."""
+    b, _env, rc, out = spec_miss
     assert rc != 0, out
-    assert (b / "drc.ok").exists() and (b / "lvs.ok").exists(), out    # sign-off passed: not what stopped it
-    assert (b / "figures.json").exists() and (b / "mc_ci_extracted.json").exists(), out
+    ran = recipes_run(out)               # (the spec check's recipe is not echoed: its table is)
+    assert sorted(r.split()[2] for r in ran) == ["gapass.bench", "gapass.flow", "gapass.mc"], out
+    assert all("--view schematic" in r for r in ran if r.split()[2] in ("gapass.bench", "gapass.mc")), out
+    assert not [p.name for p in b.iterdir() if p.suffix == ".gds" or p.name.endswith((".ok", ".pex.spice"))], out
+    assert (b / "figures_schematic.json").exists() and (b / "mc_ci_schematic.json").exists(), out
+    assert f"make: the spec check failed (table: {b}/schematic/check.txt)" in out, out
+    assert "spec check FAILED (schematic view only):" in out, out
+    assert re.search(r"^  binding row vout misses at \d+ corner\(s\) in the schematic view", out, re.M), out
+    assert re.search(VOUT_MISS, out, re.M), out
+    assert not re.search(r"^\S+ +\S+ +\S+ +extracted ", out, re.M), out    # no extracted view judged
+    assert not (b / "schematic" / "check.json").exists()   # deleted on error: the next make checks again
+
+
+def test_make_check_stops_on_a_spec_miss(spec_miss, main_build):
+    """`make check`, the sign-off, on the same miss: the faulty design's schematic-view figures (the
+    case above) beside the real design's extracted-view figures (build/dll-2mA's, copied and held
+    as they are: no layout of the faulty design is drawn, extracted or simulated). make merges the
+    two and the spec check stops make on the schematic view's miss, whatever the other view holds."""
+    b, env, _rc, _out = spec_miss
+    assert (b / "figures_schematic.json").exists() and (b / "mc_ci_schematic.json").exists(), _out
+    main = main_build("check")
+    held = []
+    for name in ("figures_extracted.json", "mc_ci_extracted.json"):
+        shutil.copy2(main / name, b / name)
+        held.append(f"--old-file={b / name}")
+    rc, out = make(b, "check", *held, env=env)
+    assert rc != 0, out
+    assert [" ".join(r.split()[2:4]) for r in recipes_run(out)] == ["gapass.flow merge"], out
     assert f"make: the spec check failed (table: {b}/check.txt)" in out, out
     assert "spec check FAILED:" in out, out
-    assert re.search(r"^  binding row vout misses at \d+ corner", out, re.M), out
-    assert re.search(r"^vout +vout_noload +typical +schematic +0\.8[01]\d* .* miss$", out, re.M), out
+    assert re.search(r"^  binding row vout misses at \d+ corner\(s\) in the schematic view", out, re.M), out
+    assert re.search(VOUT_MISS, out, re.M), out
+    assert re.search(r"^vout +vout_noload +typical +extracted +0\.(89|90)\d* .* pass$", out, re.M), out
     assert not (b / "check.json").exists()      # deleted on error: the next make runs the check again
 
 
-def test_make_with_nothing_to_do_prints_the_last_table(flows, tmp_path):
-    b, rc, out, since = flows["good"]
-    assert rc == 0, f"the real design's `make check` failed (unmet.yaml does not hold?):\n{out}"
+def test_make_with_nothing_to_do_prints_the_last_table(main_build, tmp_path):
+    """On the real design's build (which `make test` makes first; made here when pytest runs alone)."""
+    b = main_build("check")
     assert (b / "check.json").exists()
+    since = (b / "check.json").stat().st_mtime - 2
     table = (b / "check.txt").read_text()
     assert table.rstrip().endswith("spec check passed"), table
     # Others edit this checkout while the build runs: a source saved since then is held old (-o), so

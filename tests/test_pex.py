@@ -12,7 +12,7 @@ import re
 
 import pytest
 
-from gapass import layout, pex
+from gapass import pex
 from gapass.design import default_size
 from gapass.ldo import Ldo
 from gapass.pexjoin import _SUFFIX, _nets_of_subckt, _read, cap_table, compare, ext_coords, join, net_of
@@ -23,16 +23,15 @@ FLOOR = 0.1e-15
 
 
 @pytest.fixture(scope="module")
-def ext(tmp_path_factory):
+def ext(tmp_path_factory, main_build):
     """Two extractions of one GDS, in folders whose paths differ in length (Magic's run-to-run
-    noise follows its environment)."""
-    d = tmp_path_factory.mktemp("pex")
-    gds = d / f"{TOP}.gds"
-    layout.build_gds(SIZE, str(gds))
-    out = [d / "a", d / "second_extraction_in_a_longer_path"]
-    for o in out:
-        pex.extract(gds, TOP, o)
-    return out
+    noise follows its environment): the real design's build (build/dll-2mA: its GDS and the
+    extraction `make pex` wrote beside it, read here, never written) and one more of its GDS here."""
+    main = main_build("pex")
+    o = tmp_path_factory.mktemp("pex") / "second_extraction_in_a_longer_path"
+    assert len(str(o)) != len(str(main))
+    pex.extract(main / f"{TOP}.gds", TOP, o)
+    return [main, o]
 
 
 def texts(o):

@@ -10,9 +10,8 @@ from pathlib import Path
 import psutil
 import pytest
 
-from gapass import layout, signoff
+from gapass import signoff
 from gapass.design import default_size
-from gapass.flow import netlist
 from gapass.ldo import Ldo
 from procwatch import living
 
@@ -23,11 +22,11 @@ POLLS, POLL_S = 600, 0.1       # bounds by count; a poll is short, a slow machin
 
 
 @pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    d = tmp_path_factory.mktemp("design")
-    layout.build_gds(SIZE, str(d / f"{TOP}.gds"))
-    netlist(SIZE, d)
-    return d / f"{TOP}.gds", d / f"{TOP}.cdl"
+def design(main_build):
+    """The real design's GDS and CDL (build/dll-2mA, which `make test` makes first): read, never
+    written; every run here writes into a folder of its own."""
+    main = main_build("layout", "netlist")
+    return main / f"{TOP}.gds", main / f"{TOP}.cdl"
 
 
 def naming(path):

@@ -221,7 +221,10 @@ Monte Carlo file holds fewer runs than its scope asks (`--mc-scope ci`: `monte_c
 `ci_corners`; `full`: `monte_carlo.runs` at typical and each binding row's worst corner) or lacks a
 figure of its rows in one run, and when a full sweep lacks a corner of the table.
 `tests/test_check_inputs.py` runs each of these through `make check` on copies of the build's
-figures (no input at all through `python -m gapass.check`, since make always passes some).
+figures (no input at all through `python -m gapass.check`, since make always passes some), and
+`make schematic-check` on copies of its schematic-view figures: it passes on them with the real
+unmet list (whose extracted-view entry it prints as not checked) and fails on a schematic figure
+planted past its limit.
 
 A deck that fails stops make with its run folder and the first error line of its ngspice log;
 results are written under a temporary name and renamed when whole, so `make` reruns what failed
@@ -229,11 +232,21 @@ once the cause is fixed. `spec.yaml` and `design.yaml` are checked before any to
 naming file, size and key). Ctrl-C stops every tool a step started. A checkout path with a space is
 refused at once. Through make itself (`tests/test_make.py`): DRC stops on a metal spacing cut,
 LVS on a gate-to-source short, the layout check on each of its five planted faults (and passes the
-nominal layout), the bench step on a failing deck (and `make` then reruns it without `clean`), and
-the spec check on a spec miss; `make` with nothing to do prints the last table, and Ctrl-C during a
-sweep stops every ngspice. `tests/test_validate.py` runs `make validate` on a bad design and `make`
-in a path with a space. The other gates are tested by calling their modules, not through make: the
-extraction's own checks (`tests/test_pex.py`), the divider_long fault on the extracted VOUT row
-(`tests/test_faults.py`), the CI set against the worst-corner report (`tests/test_corners.py`), the
-spec check's rules, Monte Carlo's included (`tests/test_check_gate.py`), and `make hand`'s bands
-(`tests/test_hand.py`, through `python -m gapass.hand`).
+nominal layout), the bench step on a failing deck (and `make` then reruns it without `clean`, to
+the figures the real design's build holds), and the spec check on a spec miss; `make` with nothing
+to do prints the last table, and Ctrl-C during a sweep stops every ngspice. The spec miss is a
+design.yaml copy with one divider segment more (VOUT 0.81 V): `make schematic-check` runs its
+netlist, the schematic view's benches and CI Monte Carlo and stops at the spec check; `make check`
+then merges those figures with the real design's extracted-view figures (copied from
+`build/dll-2mA`, not rebuilt) and stops at the spec check too. No layout of that design is drawn,
+checked or extracted. No test runs a whole flow of its own: the tests that need the real design's
+layout, CDL, LVS verdict, extraction, schematic bench figures and run folders, or its whole build,
+read them from `build/dll-2mA`, which `make test` makes first (`tests/mainbuild.py` asks make for
+the targets a test reads, so pytest run alone builds those targets and what they need), and a test
+that needs a changed design runs only the steps its gate needs. `tests/test_validate.py` runs
+`make validate` on a bad design and `make` in a path with a space. The other gates are tested by
+calling their modules, not through make: the extraction's own checks (`tests/test_pex.py`), the
+divider_long fault on the extracted VOUT row (`tests/test_faults.py`), the CI set against the
+worst-corner report (`tests/test_corners.py`), the spec check's rules, Monte Carlo's included
+(`tests/test_check_gate.py`), and `make hand`'s bands (`tests/test_hand.py`, through `python -m
+gapass.hand`).

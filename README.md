@@ -27,6 +27,7 @@ its tests; `make test` (the whole suite) fails when a test of a built item did n
 Set-up and use, on a fresh machine (the first call of either makes the Python 3.11 venv):
 
     make          # the default size (dll-2mA): netlist, layout, DRC, LVS, extraction, benches, spec table
+    make schematic-check   # before a layout: the spec table on the schematic view alone
     make test     # the tests (builds what they need first)
 
 Needs on PATH: ngspice 45, KLayout 0.30, Magic 8.3, python3.11 (no step runs Netgen); the kit at
@@ -38,6 +39,13 @@ benches (`.spice`), the extracted netlist (`.pex.spice`; its capacitance-only re
 `.conly.spice`), the DRC and LVS reports, every figure in
 `figures.json` (CI corners) and `mc_ci_*.json` (CI Monte Carlo), and the spec table in `check.txt` /
 `check.json`. `make` with nothing left to do prints that table again.
+
+`make schematic-check` is the pre-layout check of a change of the circuit: the netlist, the benches
+at the CI corners and the CI Monte Carlo on the schematic view, and the spec check over that view
+alone (`build/dll-2mA/schematic/check.txt` / `check.json`); no layout, DRC, LVS, extraction or
+extracted-view bench runs. It holds only the schematic view's entries of the unmet list against
+the figures (the others are printed, marked as not checked) and says in its table and verdict that
+it checked the schematic view only. It is not the sign-off: `make` checks both views.
 
 ## What is built
 
@@ -270,7 +278,10 @@ Monte Carlo file holds fewer runs than its scope asks (`--mc-scope ci`: `monte_c
 `ci_corners`; `full`: `monte_carlo.runs` at typical and each binding row's worst corner) or lacks a
 figure of its rows in one run, and when a full sweep lacks a corner of the table.
 `tests/test_check_inputs.py` runs each of these through `make check` on copies of the build's
-figures (no input at all through `python -m gapass.check`, since make always passes some).
+figures (no input at all through `python -m gapass.check`, since make always passes some), and
+`make schematic-check` on copies of its schematic-view figures: it passes on them with the real
+unmet list (whose extracted-view entry it prints as not checked) and fails on a schematic figure
+planted past its limit.
 
 A deck that fails stops make with its run folder and the first error line of its ngspice log;
 results are written under a temporary name and renamed when whole, so `make` reruns what failed
@@ -278,11 +289,21 @@ once the cause is fixed. `spec.yaml` and `design.yaml` are checked before any to
 naming file, size and key). Ctrl-C stops every tool a step started. A checkout path with a space is
 refused at once. Through make itself (`tests/test_make.py`): DRC stops on a metal spacing cut,
 LVS on a gate-to-source short, the layout check on each of its five planted faults (and passes the
-nominal layout), the bench step on a failing deck (and `make` then reruns it without `clean`), and
-the spec check on a spec miss; `make` with nothing to do prints the last table, and Ctrl-C during a
-sweep stops every ngspice. `tests/test_validate.py` runs `make validate` on a bad design and `make`
-in a path with a space. The other gates are tested by calling their modules, not through make: the
-extraction's own checks (`tests/test_pex.py`), the divider_long fault on the extracted VOUT row
-(`tests/test_faults.py`), the CI set against the worst-corner report (`tests/test_corners.py`), the
-spec check's rules, Monte Carlo's included (`tests/test_check_gate.py`), and `make hand`'s bands
-(`tests/test_hand.py`, through `python -m gapass.hand`).
+nominal layout), the bench step on a failing deck (and `make` then reruns it without `clean`, to
+the figures the real design's build holds), and the spec check on a spec miss; `make` with nothing
+to do prints the last table, and Ctrl-C during a sweep stops every ngspice. The spec miss is a
+design.yaml copy with one divider segment more (VOUT 0.81 V): `make schematic-check` runs its
+netlist, the schematic view's benches and CI Monte Carlo and stops at the spec check; `make check`
+then merges those figures with the real design's extracted-view figures (copied from
+`build/dll-2mA`, not rebuilt) and stops at the spec check too. No layout of that design is drawn,
+checked or extracted. No test runs a whole flow of its own: the tests that need the real design's
+layout, CDL, LVS verdict, extraction, schematic bench figures and run folders, or its whole build,
+read them from `build/dll-2mA`, which `make test` makes first (`tests/mainbuild.py` asks make for
+the targets a test reads, so pytest run alone builds those targets and what they need), and a test
+that needs a changed design runs only the steps its gate needs. `tests/test_validate.py` runs
+`make validate` on a bad design and `make` in a path with a space. The other gates are tested by
+calling their modules, not through make: the extraction's own checks (`tests/test_pex.py`), the
+divider_long fault on the extracted VOUT row (`tests/test_faults.py`), the CI set against the
+worst-corner report (`tests/test_corners.py`), the spec check's rules, Monte Carlo's included
+(`tests/test_check_gate.py`), and `make hand`'s bands (`tests/test_hand.py`, through `python -m
+gapass.hand`).

@@ -188,7 +188,7 @@ def test_a_failed_operating_point_stops_the_reduction_and_leaves_no_netlist(tmp_
     (fake / "ngspice").write_text("#!/bin/sh\necho 'Error: simulated crash' >&2\nexit 1\n")
     (fake / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
-    gds = ext[0].parent / f"{TOP}.gds"
+    gds = ext[0] / f"{TOP}.gds"
     with pytest.raises(pex.PexError, match="full network's .op failed"):
         pex.extract(gds, TOP, tmp_path / "o")
     assert not any(p.exists() for p in (*pex.outputs(TOP, tmp_path / "o"), pex.reduced_output(TOP, tmp_path / "o")))

@@ -25,7 +25,6 @@ from gapass.spicetext import read_subckt, spice_number
 
 SIZE = default_size()
 TOP = Ldo(SIZE).name
-B = ROOT / "build" / SIZE
 JOBS = int(os.environ.get("JOBS") or os.cpu_count() or 2)
 
 PMOS = "sg13_lv_pmos ad=1p as=0.5p l=0.13u pd=4u ps=2u w=5u"
@@ -201,10 +200,10 @@ def test_the_closest_figure_to_its_tolerance_is_the_greatest_ratio_in_either_ord
         assert pexcompare.closest(table)["name"] == big
 
 
-def test_make_pexcompare_stops_without_the_full_network(tmp_path):
+def test_make_pexcompare_stops_without_the_full_network(tmp_path, build_netlists):
     b = tmp_path / "b"
     b.mkdir()
-    shutil.copy(B / f"{TOP}.pex.spice", b / f"{TOP}.pex.spice")
+    shutil.copy(build_netlists[1], b / f"{TOP}.pex.spice")
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "B", "SIZE", "JOBS")}
     env["HOME"] = str(tmp_path)
     r = subprocess.run(["make", "-C", str(ROOT), "pexcompare", f"B={b}", "JOBS=1",
@@ -223,11 +222,10 @@ def test_the_tolerances_are_the_ones_the_comparison_uses_for_every_unit_of_the_s
 
 
 @pytest.fixture(scope="module")
-def build_netlists():
-    full, red = B / f"{TOP}.pexfull.spice", B / f"{TOP}.pex.spice"
-    if not (full.exists() and red.exists()):
-        pytest.fail(f"no extraction in {B}: run `make` first (make test does)")
-    return full, red
+def build_netlists(main_build):
+    """The real design's extraction (build/<size>, which `make test` makes first)."""
+    b = main_build("pex")
+    return b / f"{TOP}.pexfull.spice", b / f"{TOP}.pex.spice"
 
 
 def test_reduced_view_agrees_with_the_full_network_at_typical_and_each_rows_worst_corner(build_netlists, tmp_path):

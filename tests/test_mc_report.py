@@ -18,7 +18,6 @@ from gapass.ldo import Ldo
 
 SIZE = default_size()
 TOP = Ldo(SIZE).name
-B = ROOT / "build" / SIZE
 REPORT = ROOT / "reports" / SIZE / "monte_carlo.yaml"
 spec = load_spec()
 
@@ -28,11 +27,11 @@ def committed():
     return yaml.safe_load(REPORT.read_text())
 
 
-def test_committed_mc_report_is_this_layouts():
+def test_committed_mc_report_is_this_layouts(main_build):
     rep = committed()
+    b = main_build("pex")
     for view, name in (("schematic", f"{TOP}.spice"), ("extracted", f"{TOP}.pex.spice")):
-        built = B / name
-        assert built.exists(), f"{built} is missing: run `make` first (make test does)"
+        built = b / name
         assert rep["netlists"][view]["sha256"] == mcreport.sha256(built), \
             f"the committed Monte Carlo ran on another {view} netlist than this build's: run `make mc`"
     assert rep["runs"] == spec["monte_carlo"]["runs"]
@@ -68,8 +67,8 @@ def test_min_and_max_in_either_order(values):
 
 
 @pytest.mark.parametrize("content", [None, "", "not json", "[]"])
-def test_unreadable_monte_carlo_figures_are_refused(tmp_path, content):
-    good = B / "mc_ci_schematic.json"
+def test_unreadable_monte_carlo_figures_are_refused(tmp_path, content, main_build):
+    good = main_build("check") / "mc_ci_schematic.json"
     bad = tmp_path / "mc.json"
     if content is not None:
         bad.write_text(content)

@@ -22,8 +22,10 @@ line_regulation [mV], dropout [mV], psrr_100k [dB], pm_noload, pm_imax [deg], gm
 gm_imax [dB], ugf_noload, ugf_imax [Hz], damping_noload, damping_mid, damping_imax [1] (zout:
 gapass.damping), step_undershoot [mV], and the independent second
 measurements (measure.CROSSCHECKS): vout_noload_tran (start-up), iq_branches (sum of branch
-currents), psrr_at_100k (the .ac value at exactly the frequency) with psrr_100k_tran (sine fit),
-load_regulation_op and line_regulation_op (two .op points), vout_imax_tran (settled VCCS step),
+currents), psrr_at_100k (the .ac sweep's last point, the frequency itself) with psrr_100k_tran (sine fit),
+load_regulation_op and line_regulation_op (two operating points, each solved on its own: the
+line bench's two .op, the op bench's at no load and Imax, read where an .ac solves them:
+corner_controls), vout_imax_tran (settled VCCS step),
 dropout_op (bisection on .op points), psrr_100k_oct (series ripple source, octave grid, ngspice
 meas), pm/ugf_*_tian (Tian's formula at the same break, evaluated by ngspice on its own grid; gm_*_tian
 read from that T),
@@ -77,7 +79,14 @@ PSRR_TRAN_FIT = 2
 PSRR_TRAN_PTS = 400        # max steps per period
 PSRR_TRAN_RELTOL = 1e-5
 DROPOUT_OP_ITER = 9        # bisection steps on .op points (0.5 V bracket -> ~1 mV, then linear)
-PSRR_OCT_PPO = 10          # second PSRR: points per octave, the grid ending on the PSRR frequency
+# PSRR: the least rejection over AC_FMIN .. the PSRR frequency on each grid. On this block it falls
+# steadily with frequency and the least is the last point, the PSRR frequency itself: 10 a decade
+# and 3 an octave read the same as 40 and 20 at the 10 CI corners, both views of dll-2mA, and 5 a
+# decade too on the schematic (runs of 2026-12-17, see loopgain's grids); 10 a decade (26 % steps)
+# would miss a dip narrower than that, which no pole below 100 kHz makes here.
+PSRR_PPD = 10              # PSRR sweep: points per decade (20 until 2026-12-17)
+PSRR_OCT_PPO = 3           # second PSRR: points per octave, the grid ending on the PSRR frequency (10 until
+                           # 2026-12-17)
 PSRR_OCT_MAG = 0.5         # and the ripple source's AC magnitude / phase (not a unit source)
 PSRR_OCT_PHASE = 180
 STEPG_T_ON = 0.1e-6        # second load step (VCCS): rising edge here,
@@ -90,6 +99,10 @@ STEPG_AFTER = 0.15e-6      # and this long after the falling ramp (its overshoot
 STEPG_TMAX = 0.8e-9        # its own max time step (primary: STEP_TMAX)
 STEPG_WINDOW = 0.1e-6      # VOUT at Imax (vout_imax_tran): mean over this window before the falling edge
 STEPG_SETTLE = 0.3e-6      # VOUT may move at most STARTUP_SETTLE_TOL over this window before it
+
+# The AC grids, points per decade (psrr_oct: per octave), read by plan() when it runs (a test sets
+# finer ones: tests/test_grids.py).
+GRIDS = dict(psrr=PSRR_PPD, psrr_oct=PSRR_OCT_PPO, loop=AC_PPD, tian=TIAN_PPD, zout=damping.ZOUT_PPD)
 
 DCAC = ("op", "branches", "line", "dropout", "dropout_op", "psrr_ac", "psrr_oct", "loop_noload",
         "loop_imax", "tian", "zout")
@@ -167,6 +180,7 @@ def _units(ss):
 def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None, benches=None):
     """The decks of one corner (nothing is run); `benches` picks some of DCAC + TRAN (default all)."""
     ss = ss or spec_settings()
+    grid = dict(GRIDS)
     sup, dro = ss["supply"], ss["dropout"]
     vin = corner["vin"]
     base = dict(subckt=subckt, view=view, corner_name=corner_name, corner=corner, vref=sup["vref"],
@@ -228,11 +242,13 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
 
     def psrr_parse(d):
         f, (h,) = _complex_cols(d / "psrr_sweep.txt", 1)
-        _, (hp,) = _complex_cols(d / "psrr_point.txt", 1)
-        keep = f <= fp * (1 + 1e-9)
-        worst = float(np.min(-20.0 * np.log10(np.abs(h[keep]))))
-        return {"psrr_100k": min(worst, _db_atten(hp[0])), "psrr_at_100k": _db_atten(hp[0])}
-    dcac("psrr_ac", dict(ppd=AC_PPD, fmin=AC_FMIN, fpsrr=fp), psrr_parse)
+        # the sweep's last point is the PSRR frequency itself (ngspice steps a decade grid by
+        # multiplying, so it lands there within rounding): psrr_at_100k is read there
+        if abs(f[-1] / fp - 1.0) > 1e-9:
+            raise BenchError(f"PSRR sweep ends at {f[-1]:.12g} Hz, not {fp:g} Hz")
+        worst = float(np.min(-20.0 * np.log10(np.abs(h))))
+        return {"psrr_100k": worst, "psrr_at_100k": _db_atten(h[-1])}
+    dcac("psrr_ac", dict(ppd=grid["psrr"], fmin=AC_FMIN, fpsrr=fp), psrr_parse)
 
     n_oct = math.ceil(math.log2(fp / AC_FMIN))
 
@@ -241,7 +257,7 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
         if abs(r["f_last"] / fp - 1.0) > 1e-6:
             raise BenchError(f"octave grid ends at {r['f_last']:g} Hz, not {fp:g} Hz")
         return {"psrr_100k_oct": r["att_min"]}
-    dcac("psrr_oct", dict(ppo=PSRR_OCT_PPO, fstart=fp / 2 ** n_oct, fstop=fp * (1 + 1e-9),
+    dcac("psrr_oct", dict(ppo=grid["psrr_oct"], fstart=fp / 2 ** n_oct, fstop=fp * (1 + 1e-9),
                           ac_mag=PSRR_OCT_MAG, ac_phase=PSRR_OCT_PHASE), psrr_oct_parse)
 
     for tag, iload in (("noload", 0.0), ("imax", imax)):
@@ -249,8 +265,8 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
             f, t = read_loop(d, tag)
             ugf, pm = crossover(f, t)
             return {f"pm_{tag}": pm, f"ugf_{tag}": ugf, f"gm_{tag}": gain_margin(f, t)}
-        dcac(f"loop_{tag}", dict(tag=tag, iload=iload, middlebrook=lambda o, tag=tag: middlebrook_control(tag, out=o)),
-             loop_parse)
+        dcac(f"loop_{tag}", dict(tag=tag, iload=iload, middlebrook=lambda o, provide, tag=tag:
+                                 middlebrook_control(tag, ppd=grid["loop"], out=o, op_lines=provide)), loop_parse)
 
     def tian_parse(d):
         out = {}
@@ -265,10 +281,12 @@ def plan(netlist_path, subckt, corner_name, corner, imax, view, workdir, ss=None
             out[f"gm_{tag}_tian"] = gain_margin(x[:, 0], x[:, 1] + 1j * x[:, 2]) if ok else math.nan
         return out
     dcac("tian", dict(iload=imax,
-                      tian_noload=lambda o: tian_control("noload", vprobe="vprobe", iinj="iinj", out=o),
-                      tian_imax=lambda o: tian_control("imax", vprobe="vprobe", iinj="iinj", out=o)),
+                      tian_noload=lambda o, provide: tian_control("noload", ppd=grid["tian"], vprobe="vprobe",
+                                                                  iinj="iinj", out=o),
+                      tian_imax=lambda o, provide: tian_control("imax", ppd=grid["tian"], vprobe="vprobe",
+                                                                iinj="iinj", out=o)),
          tian_parse)
-    dcac("zout", damping.zout_context(imax), damping.zout_parse)
+    dcac("zout", damping.zout_context(imax, grid["zout"]), damping.zout_parse)
 
     # ---- transient decks ----
     def step_parse(d):
@@ -352,10 +370,66 @@ def dcac_netlist(text, subckt):
     return net, nodes, names
 
 
-def dcac_control(dk, out):
-    """The .control lines of one DC/AC bench, its files written under `out` (a folder prefix)."""
-    ctx = {k: (v(out) if callable(v) else v) for k, v in dk.ctx.items()}
+# Operating points that more than one bench reads. ngspice 45 solves every analysis's operating
+# point anew from zero (each `op`, `dc` and `ac` of .control is a new job: CKTdoJob resets the
+# circuit, and the deck's noopiter sends CKTop straight to gmin stepping, which zeroes the solution
+# it starts from; `option noopac` skips the .ac's operating point on linear circuits only), so a
+# reading taken at a state that an .ac of the same process solves anyway is taken from that .ac's
+# operating point (`.option keepopinfo`, dcac.sp.j2: the "AC Operating Point" plot, the same
+# CKTop call as an `op`) rather than from an `op` of its own.
+OP_STATES = ("noload", "imax")                    # load 0, load Imax, at the corner's VIN
+OP_SOURCES = {"noload": "loop_noload", "imax": "psrr_ac"}   # their first .ac runs at that state
+
+
+def op_reads(dk, out):
+    """{state: wrdata lines} of the readings bench `dk` takes at the operating points OP_STATES
+    (the op bench: VOUT and VIN's current; branches: every VIN branch current)."""
+    if dk.bench == "op":
+        return {"noload": [f"wrdata {out}op_noload.txt v(vout) i(vvin)"],
+                "imax": [f"wrdata {out}op_imax.txt v(vout) i(vvin)"]}
+    if dk.bench == "branches":
+        return {"noload": [f"wrdata {out}branches_{k}.txt {c}" for k, c in enumerate(dk.ctx["branch_chunks"], 1)]}
+    return {}
+
+
+def dcac_control(dk, out, reads=None, provide=""):
+    """The .control lines of one DC/AC bench, its files written under `out` (a folder prefix).
+    reads: {state: wrdata lines} that this bench solves an `op` for (default: its own readings,
+    op_reads); provide: wrdata lines run at the operating point of the bench's first .ac (only the
+    benches of OP_SOURCES run them). corner_controls sets both for benches run together."""
+    reads = op_reads(dk, out) if reads is None else reads
+    ctx = {k: (v(out, provide) if callable(v) else v) for k, v in dk.ctx.items()}
+    ctx.update(reads={s: "\n".join(lines) for s, lines in reads.items() if lines}, provide=provide)
     return _env.get_template(dk.template).render(o=out, **ctx).rstrip("\n")
+
+
+def corner_controls(decks, prefix):
+    """The .control lines of the DC/AC benches `decks` of one corner (or one Monte Carlo run) run
+    one after another in one process, each bench's files under prefix/<bench>/. Each operating
+    point of OP_STATES is solved once for all its readings (op_reads): at the first .ac of its
+    OP_SOURCES bench when that bench is among `decks`, else by one `op` of the first bench that
+    reads it. Every analysis that gives a cross-check's other side (the load sweep against the two
+    operating points, Tian's runs against Middlebrook's) stays an analysis of its own. iq and
+    iq_branches, VIN's current against the sum of the branch currents, were already two readings
+    of one and the same solution (each bench's own op, from zero by the same path); now they are
+    read from one solve."""
+    by = {dk.bench: dk for dk in decks}
+    out = {b: f"{prefix}{b}/" for b in by}
+    reads = {b: {} for b in by}
+    provide = {b: [] for b in by}
+    for state in OP_STATES:
+        lines = {b: op_reads(dk, out[b]).get(state, []) for b, dk in by.items()}
+        readers = [b for b in by if lines[b]]
+        if not readers:
+            continue
+        allr = [x for b in readers for x in lines[b]]
+        src = OP_SOURCES[state]
+        if src in by:
+            provide[src] += allr
+        else:
+            reads[readers[0]][state] = allr
+    return [dcac_control(dk, out[dk.bench], reads=reads[dk.bench], provide="\n".join(provide[dk.bench]))
+            for dk in decks]
 
 
 def branch_chunks(names):

@@ -50,7 +50,11 @@ MODE_MIN = 0.1             # a pair counts from this fraction of the largest mod
 # ---- primary: Zout by .ac, fitted ----
 ZOUT_PPD = 20              # .ac points a decade, AC_FMIN .. LOOP_FMAX (loopgain's band): the fit
                            # read the same zeta to 2e-4 on 10, 20, 40 and 80 on dll-2mA at five
-                           # corners (December 2026; an analytic pair: tests/test_damping.py)
+                           # corners (December 2026; an analytic pair: tests/test_damping.py). Not
+                           # fewer: at the 10 CI corners, both views (2026-12-17), 20 read within
+                           # 0.3 % of 40 but 16 and 10 moved damping_noload at gm_noload_worst,
+                           # extracted, from 0.721 (40) to 0.682 and 0.692 (the model order the fit
+                           # settles on changes with the grid; 14 read 0.713)
 VF_TOL = 1e-5              # model order: the fewest poles from VF_MIN_ORDER that fit Zout to this
 VF_MIN_ORDER = 8           # relative error (dll-2mA: 8-12 poles, 1e-6-1e-7; at 1e-3 an 8-pole fit
 VF_MAX_ORDER = 40          # put a spurious pair at 200 MHz). 40, not 24: extracted netlists at a few
@@ -77,10 +81,10 @@ RING_MAX_ORDER = 12
 RING_FMAX = 0.25 / RING_DT  # modes above half the resampling's Nyquist frequency are artefacts
 
 
-def zout_context(imax):
-    """Template values of benches/dcac/zout.j2."""
+def zout_context(imax, ppd=ZOUT_PPD):
+    """Template values of benches/dcac/zout.j2 (ppd: its .ac points a decade)."""
     from .loopgain import AC_FMIN, LOOP_FMAX
-    return dict(loads=[(tag, frac * imax) for tag, frac in LOADS], ppd=ZOUT_PPD, fmin=f"{AC_FMIN:g}",
+    return dict(loads=[(tag, frac * imax) for tag, frac in LOADS], ppd=ppd, fmin=f"{AC_FMIN:g}",
                 fmax=f"{LOOP_FMAX:g}")
 
 

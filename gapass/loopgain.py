@@ -10,28 +10,40 @@ from .measure import _complex_cols
 from .spicetext import BenchError
 
 AC_FMIN = 1.0              # Hz: "from 1 Hz (or DC)"
-AC_PPD = 20                # points per decade (Middlebrook's grid, and the PSRR sweep's)
+# AC grids, points a decade: each as fine as its reading needs, taken as: the grid at twice the
+# points moves none of the figures read from it by more than 1/10 of that figure's cross-check
+# tolerance (measure.CROSSCHECKS) at any of spec.yaml's 10 CI corners, both views of dll-2mA
+# (runs of 2026-12-17 on branch i16-solves over 443248a: the AC benches at the CI corners with the
+# grids at 2x, 1x, 0.7x and 0.5x the ones before; tests/test_grids.py holds it at typical). Middlebrook's T is read by straight lines between
+# grid points (crossover): at 14 a decade the phase margin is 0.07 deg and the UGF 0.08 % from
+# their reading on 40; at 10 a decade 0.19 deg (pm_noload, damping_worst, extracted).
+AC_PPD = 14                # Middlebrook's grid (20 until 2026-12-17)
 LOOP_FMAX = 10e9           # Hz
-TIAN_PPD = 32              # Tian loop gain: its own grid
+# Tian loop gain: its own grid. ngspice's meas reads |T| = 1 by straight lines in linear f: at 32
+# a decade the UGF is 0.14 % from its reading on 64, at 24 0.24 %, at 16 0.56 % (tolerance 2 %).
+TIAN_PPD = 32
 # Gain margin: -dB |T| where the unwrapped phase of T first reaches -180 deg, read on cubic splines
 # of the phase and of log |T| against log f, GM_READ_PPD points a decade. The extracted loop's
 # phase runs within a few degrees of -180 for up to a decade at Imax: read by straight lines
-# between its grid points, Middlebrook's grid (20 a decade) and Tian's (32) put the crossing up to
-# a decade apart and the margins 5 dB apart at 5 of 405 corners; on the splines the two agree
-# to 0.02 dB at all 1620 loops of a sweep (both views, both loads; December 2026).
+# between its grid points, Middlebrook's grid (then 20 a decade) and Tian's (32) put the crossing
+# up to a decade apart and the margins 5 dB apart at 5 of 405 corners; on the splines the two agree
+# to 0.02 dB at all 1620 loops of a sweep (both views, both loads; December 2026). On Middlebrook's
+# 14 a decade the margin is within 0.003 dB of its reading on 40 at the 10 CI corners, both views.
 GM_READ_PPD = 2000
 GM_PHASE = -180.0
 
 
 def middlebrook_control(tag, fmin=AC_FMIN, fmax=LOOP_FMAX, ppd=AC_PPD, vprobe="vprobe", iinj="iinj",
-                        ea_node="brk_ea", pass_node="brk_p", out=""):
+                        ea_node="brk_ea", pass_node="brk_p", out="", op_lines=""):
     """ngspice .control lines for the two .ac runs. The deck must hold
     `Vprobe <pass_node> <ea_node> DC 0 AC 1` and `Iinj 0 <pass_node> DC 0 AC 0`; both AC
-    magnitudes are 0 again afterwards."""
+    magnitudes are 0 again afterwards. op_lines: run at the operating point of the first .ac
+    (its plot, which `.option keepopinfo` keeps just before the .ac's own)."""
     vecs = f"v({ea_node}) v({pass_node}) i({vprobe})"
+    at_op = ["* readings of other benches at this operating point", "setplot previous", op_lines] if op_lines else []
     return "\n".join([
         "destroy all", f"alter {vprobe} acmag=1", f"alter {iinj} acmag=0",
-        f"ac dec {ppd} {fmin:g} {fmax:g}", f"wrdata {out}lg_v_{tag}.txt {vecs}",
+        f"ac dec {ppd} {fmin:g} {fmax:g}", f"wrdata {out}lg_v_{tag}.txt {vecs}", *at_op,
         "destroy all", f"alter {vprobe} acmag=0", f"alter {iinj} acmag=1",
         f"ac dec {ppd} {fmin:g} {fmax:g}", f"wrdata {out}lg_i_{tag}.txt {vecs}",
         f"alter {iinj} acmag=0",

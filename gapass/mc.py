@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 from . import procs
-from .bench import PRIMARY, benches_for, dcac_control, plan, spec_settings
+from .bench import PRIMARY, benches_for, corner_controls, plan, spec_settings
 from .design import SpecError, corner_id, load_spec
 from .runner import BatchJob, report_errors, run_jobs, write_json
 
@@ -40,7 +40,7 @@ class MCJob(BatchJob):
             steps.append(f"* ---- run {k}\nsetseed {self.seed_base + k}\nreset")
             for dk in self.by_run[k]:
                 dk.folder = self.folder / f"r{k}" / dk.bench
-                steps.append(dcac_control(dk, f"r{k}/{dk.bench}/"))
+            steps += corner_controls(self.by_run[k], f"r{k}/")
         return steps
 
     def header(self):

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import procs
-from .bench import (DCAC, BenchError, branch_chunks, dcac_control, dcac_deck, dcac_netlist,
+from .bench import (DCAC, BenchError, branch_chunks, corner_controls, dcac_control, dcac_deck, dcac_netlist,
                     figures_of, plan, spec_settings, write_deck)
 from .design import corner_id
 from .kit import find_kit
@@ -97,9 +97,7 @@ class BatchJob:
             steps.append(f"* ---- {temp} C ----\noption temp={temp}")
             for name, c in group:
                 steps.append(f"* -- {name}\nalter vvin dc={c['vin']}")
-                for dk in self.by_corner[name]:
-                    if not dk.per_temp:
-                        steps.append(dcac_control(dk, f"{name}/{dk.bench}/"))
+                steps += corner_controls([dk for dk in self.by_corner[name] if not dk.per_temp], f"{name}/")
             lead = group[0][0]
             for dk in self.by_corner[lead]:
                 if dk.per_temp:

@@ -1,4 +1,8 @@
 {% include 'header.sp.j2' %}
+* every .ac also keeps its operating point as a plot ("AC Operating Point", just before the .ac's
+* own): readings at that state are written from it (bench.corner_controls) instead of solving it
+* again by an .op
+.option keepopinfo
 * One circuit for every DC/AC bench, so that one ngspice process can run them all, corner after
 * corner. At DC and with every AC magnitude 0 it is the plain bench: Vrip (ripple, in series with
 * VIN), the Vbr sources (one per VIN terminal: IQ by branch), Vprobe / Iinj (the EA-to-pass

@@ -1,6 +1,8 @@
-* branches: IQ a second way, the sum of the currents of every terminal the block ties to VIN
-destroy all
+* branches: IQ a second way, the sum of the currents of every terminal the block ties to VIN, at
+* the no-load operating point (an .op here, or the one the op bench's VIN current is read at:
+* bench.corner_controls)
+{% if reads.get('noload') %}destroy all
 alter iload dc=0
 op
-{% for chunk in branch_chunks %}wrdata {{ o }}branches_{{ loop.index }}.txt {{ chunk }}
-{% endfor %}
+{{ reads['noload'] }}
+{% endif %}

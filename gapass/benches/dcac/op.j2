@@ -1,13 +1,15 @@
-* op: VOUT and IQ at no load, VOUT at Imax, and VOUT over a load sweep 0 .. Imax
-destroy all
+* op: VOUT and IQ at no load and VOUT at Imax (each by an .op here, or at the operating point of
+* another bench's .ac at that state in the same process: bench.corner_controls), and VOUT over a
+* load sweep 0 .. Imax
+{% if reads.get('noload') %}destroy all
 alter iload dc=0
 op
-wrdata {{ o }}op_noload.txt v(vout) i(vvin)
-destroy all
+{{ reads['noload'] }}
+{% endif %}{% if reads.get('imax') %}destroy all
 alter iload dc={{ imax }}
 op
-wrdata {{ o }}op_imax.txt v(vout) i(vvin)
-destroy all
+{{ reads['imax'] }}
+{% endif %}destroy all
 alter iload dc=0
 dc iload 0 {{ imax }} {{ imax / dc_points }}
 wrdata {{ o }}dc_load.txt v(vout)

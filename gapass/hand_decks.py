@@ -368,7 +368,8 @@ def zout_peaks(folder, tag):
 def mc_vout_sigma(netlist, name, typ, imax, workdir, jobs, spec, runs):
     """sigma of VOUT at no load over `runs` fixed-seed runs at typical (gapass.mc, its op bench)."""
     from .mc import plan_mc
-    js, ss = plan_mc(netlist, name, [("typical", typ, ["vout"])], imax, "schematic", workdir, runs, spec)
+    js, ss = plan_mc(netlist, name, [("typical", typ, ["vout"])], imax, "schematic", workdir, runs, spec,
+                     workers=jobs)
     figs, errors = run_jobs(js, jobs, ss, label="hand mc")
     if errors:
         raise BenchError("hand Monte Carlo failed: " + "; ".join(errors[:3]))

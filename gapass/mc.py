@@ -6,9 +6,12 @@ Run k draws with `setseed seed_base + k` then `reset` (ngspice draws again at ev
 this is the way of seeding that reproduces), then runs the primary DC/AC benches (op, dropout, psrr_ac,
 loop_noload, loop_imax, zout: bench.PRIMARY, the benches of the binding rows) with the same control
 lines and measurements as the
-corner sweep: at typical all of them, at a row's worst corner those of the rows it is worst for. Runs
-are cut into chunks of CHUNK, one ngspice process a chunk, so run k gives the same figures
-whatever the number of workers. Statistics and the verdict are in gapass.check (mc_stats).
+corner sweep: at typical all of them, at a row's worst corner those of the rows it is worst for. Each
+corner's runs are split into as many processes as there are workers (fewer when there are fewer
+runs), in contiguous chunks whose sizes differ by at most one: a process starts once (~0.2 s on
+the schematic) for all its runs, and every worker is busy. Each run seeds and draws anew (setseed,
+reset), so run k gives the same figures whatever chunk holds it (tests/test_mc.py). Statistics and
+the verdict are in gapass.check (mc_stats).
 
     python -m gapass.mc --netlist N --subckt T --size S --view V --runs R --corner NAME ... --out F
     (--corner: a ci_corners name or a corner id; --worst: typical and the worst corner of every
@@ -23,7 +26,18 @@ from .bench import PRIMARY, benches_for, corner_controls, plan, spec_settings
 from .design import SpecError, corner_id, load_spec
 from .runner import BatchJob, report_errors, run_jobs, write_json
 
-CHUNK = 10          # runs per ngspice process: the start-up (~0.2 s) is small beside 10 runs
+
+
+def chunks(runs, workers):
+    """Runs 0..runs-1 in min(workers, runs) contiguous chunks, sizes differing by at most one."""
+    n = max(1, min(int(workers), runs))
+    size, extra = divmod(runs, n)
+    out, k0 = [], 0
+    for i in range(n):
+        k1 = k0 + size + (1 if i < extra else 0)
+        out.append(list(range(k0, k1)))
+        k0 = k1
+    return [c for c in out if c]
 
 
 class MCJob(BatchJob):
@@ -51,8 +65,9 @@ def mismatch_corner(c, suffix):
     return dict(c, mos=c["mos"] + suffix, res=c["res"] + suffix, cap=c["cap"] + suffix)
 
 
-def plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec):
-    """MCJobs for `corners` ([(name, corner, row names or None for all)]), runs 0..runs-1 each."""
+def plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec, workers=1):
+    """MCJobs for `corners` ([(name, corner, row names or None for all)]), runs 0..runs-1 each, in
+    chunks(runs, workers) per corner."""
     ss = spec_settings(spec)
     mc = spec["monte_carlo"]
     jobs = []
@@ -65,15 +80,14 @@ def plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec):
             for dk in decks:
                 dk.extra.update(pvt=corner_id(c), run=k)
             by_run[k] = decks
-        for k0 in range(0, runs, CHUNK):
-            ks = list(range(k0, min(runs, k0 + CHUNK)))
+        for ks in chunks(runs, workers):
             folder = Path(workdir) / view / "mc" / name / f"runs_{ks[0]}_{ks[-1]}"
             jobs.append(MCJob(folder, name, mcc, ks, int(mc["seed_base"]), by_run))
     return jobs, ss
 
 
 def run_mc(netlist, subckt, corners, imax, view, workdir, runs, jobs, spec):
-    js, ss = plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec)
+    js, ss = plan_mc(netlist, subckt, corners, imax, view, workdir, runs, spec, workers=jobs)
     return run_jobs(js, jobs, ss, label=f"mc {view}")
 
 

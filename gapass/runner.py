@@ -28,7 +28,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from . import procs, stamps
-from .bench import (DCAC, BenchError, branch_chunks, dcac_control, dcac_deck, dcac_netlist,
+from .bench import (DCAC, BenchError, branch_chunks, corner_controls, dcac_control, dcac_deck, dcac_netlist,
                     figures_of, plan, spec_settings, write_deck)
 from .design import corner_id
 from .kit import find_kit
@@ -108,14 +108,15 @@ def unit_decks(spec, folder):
 def unit_steps(spec, decks):
     """The .control steps of a batch or Monte Carlo unit, its decks' files under <corner>/<bench>/
     or r<k>/<bench>/ (unit_decks). A batch: per temperature (`option temp`), per VIN corner
-    (`alter vvin`) that corner's benches, then once per temperature the benches that sweep VIN
-    themselves. Monte Carlo: per run k `setseed seed_base + k` then `reset` (ngspice draws the
-    mismatch again at every reset; gapass.mc), then that run's benches."""
+    (`alter vvin`) that corner's benches (bench.corner_controls: each shared operating point
+    solved once), then once per temperature the benches that sweep VIN themselves. Monte Carlo:
+    per run k `setseed seed_base + k` then `reset` (ngspice draws the mismatch again at every
+    reset; gapass.mc), then that run's benches."""
     steps = []
     if spec["kind"] == "mc":
         for k in spec["runs"]:
             steps.append(f"* ---- run {k}\nsetseed {spec['seed_base'] + k}\nreset")
-            steps += [dcac_control(dk, f"r{k}/{dk.bench}/") for dk in decks if dk.extra["run"] == k]
+            steps += corner_controls([dk for dk in decks if dk.extra["run"] == k], f"r{k}/")
         return steps
     by_corner, temps = OrderedDict(), OrderedDict()
     for dk in decks:
@@ -126,7 +127,7 @@ def unit_steps(spec, decks):
         steps.append(f"* ---- {temp} C ----\noption temp={temp}")
         for name, c in group:
             steps.append(f"* -- {name}\nalter vvin dc={c['vin']}")
-            steps += [dcac_control(dk, f"{name}/{dk.bench}/") for dk in by_corner[name] if not dk.per_temp]
+            steps += corner_controls([dk for dk in by_corner[name] if not dk.per_temp], f"{name}/")
         lead = group[0][0]
         steps += [dcac_control(dk, f"{lead}/{dk.bench}/") for dk in by_corner[lead] if dk.per_temp]
     return steps

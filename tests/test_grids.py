@@ -40,7 +40,7 @@ def figures(tmp_path, name, monkeypatch, scale):
     typ = {k: v for k, v in SPEC["ci_corners"]["typical"].items() if k != "why"}
     js = plan_jobs(net, ldo.name, [("typical", typ)], SPEC["sizes"][SIZE]["imax"], "schematic",
                    tmp_path / name, ss, batched=True, benches=AC_BENCHES)
-    figs, errors = run_jobs(js, 1, ss, label=f"grids {name}")
+    figs, errors = run_jobs(js, 1, label=f"grids {name}")
     assert not errors, errors
     deck = (js[0].folder / "deck.sp").read_text()
     return {f["name"]: f["value"] for f in figs}, deck

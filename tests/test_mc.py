@@ -18,7 +18,7 @@ def run(tmp_path, workers, runs=3, rows=("iq",)):
     jobs, ss = mc.plan_mc(net, ldo.name, [("typical", typ, None if rows is None else list(rows))],
                           SPEC["sizes"][SIZE]["imax"], "schematic", tmp_path / f"run{workers}", runs, SPEC,
                           workers=workers)
-    assert [j.runs for j in jobs] == mc.chunks(runs, workers)
+    assert [j.spec["runs"] for j in jobs] == mc.chunks(runs, workers)
     assert len(jobs) == min(workers, runs)
     text = jobs[0].folder
     figs, errors = run_jobs(jobs, 2, label="mc test")

@@ -158,7 +158,9 @@ def test_a_profiled_unit_gives_the_figures_of_a_normal_one(tmp_path):
     assert "profile" not in plain and "stamp" not in (tmp_path / "plain" / "deck.sp").read_text()
     assert [(f["name"], f["value"]) for f in prof["figures"]] == [(f["name"], f["value"]) for f in plain["figures"]]
     p = prof["profile"]
-    assert p["analyses"] == 3 + 3 + 2           # op: 2 op + 1 dc; line: 1 dc + 2 op; psrr_ac: 2 ac
+    # op: its no-load op and the load sweep (the Imax op is read at psrr_ac's .ac: bench.corner_controls);
+    # line: 1 dc + 2 op; psrr_ac: 1 ac (its 100 kHz point is the sweep's last)
+    assert p["analyses"] == 2 + 3 + 1
     for k in ("parse_load", "op", "ac", "probe"):
         assert p[k] > 0, k
     assert p["tran"] == 0 and p["noise"] == 0 and p["reset"] == 0

@@ -181,7 +181,7 @@ unmet: | venv
 # The whole suite; GAPASS_WHOLE_SUITE makes the session fail when a test of a deliverable marked
 # built in spec.yaml did not pass (tests/conftest.py).
 test: check | venv
-	GAPASS_WHOLE_SUITE=1 $(PY) -m pytest -q tests
+	GAPASS_WHOLE_SUITE=1 $(PY) -m pytest -q --durations=15 tests
 
 clean:
 	rm -rf build

@@ -74,7 +74,10 @@ RING_DELAY = 2e-9          # the fit starts this long after the edge
 RING_WINDOW = 600e-9       # and spans this long: two periods of the slowest pair seen (3 MHz at ss,
                            # -40 C; over 300 ns its fit moved the 28 MHz pair's zeta from 0.61 to
                            # 0.51, 600 ns and 1 us read the same)
-RING_TMAX = 0.2e-9         # max time step (0.1 ns, and 0.05 ns with reltol 1e-4, read the same to 1e-3)
+RING_TMAX = 0.5e-9         # max time step, the fit's resampling step: 0.2 ns read within 1.9 % of it
+                           # (damping_*_tran at the 10 CI corners, both views, 2026-12-17), a tenth of
+                           # the 25 % cross-check, at half the cost (the ring was the costliest deck of
+                           # the short form); 0.1 and 0.05 ns read as 0.2 ns to 1e-3
 RING_DT = 0.5e-9           # the fit's uniform resampling (0.25 and 1 ns read within 0.5 %)
 RING_FIT_TOL = 1e-3        # model order: the least that fits to this RMS fraction of the swing
 RING_MAX_ORDER = 12

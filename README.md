@@ -17,7 +17,7 @@ why not yet). `make unmet` prints the whole list and fails when it and the deliv
 CI prints it first and again at its end, just before its last line (the wall time and the core
 count). It is empty only when every item is built and every row met. Today only dll-2mA exists, without its LEF, symbol, Verilog-A model or datasheet, without
 the transient accelerator, the .noise and delay-line benches, the sweep over N and several of the
-planted faults (the list names each), and `make mc` has not run on its present layout.
+planted faults (the list names each).
 
 `tests/test_deliverables.py` fails when an item not built is missing from the list, when a built
 item is still on it, when a built item's tests do not exist, or when an item not built already has
@@ -164,7 +164,12 @@ outline, area (a stretch row of the specification), aspect and every block's pla
   binding row in the committed report (that row's benches), on both views. Per row: mean, sigma,
   min, max, failing runs and mean -/+ 3 sigma against the limit; a row holds when no run fails and
   mean -/+ 3 sigma lies inside (`spec.yaml: monte_carlo`). CI runs 40 runs at typical and at VOUT's
-  worst corner. Run `make corners` before `make mc` after a change of the circuit.
+  worst corner. Run `make corners` before `make mc` after a change of the circuit. A corner's runs
+  are split into as many processes as there are workers, each run seeded on its own, so run k
+  reads the same whatever the split (`tests/test_mc.py`). `make mc` writes the committed report
+  `reports/<size>/monte_carlo.yaml` (per view, corner and row: runs, failing runs, worst run, each
+  figure's mean, sigma, min and max; the two netlists by sha256), before its verdict;
+  `tests/test_mc_report.py` holds it against the build and the unmet list.
 - Misses of either go to the one unmet list (`unmet.yaml`, `misses`): row, view, scope (corners or
   Monte Carlo at a corner), worst value, failing count. A miss not listed, or worse than listed,
   fails; so does a listed row that now passes.
@@ -183,22 +188,24 @@ outline, area (a stretch row of the specification), aspect and every block's pla
   runs all of them at every corner that shares its model libraries, moving temperature (`option
   temp`) and VIN (`alter`) between corners. Sweeps use `nproc` workers (`JOBS=`), one ngspice
   thread each, one run folder per worker, and print a progress line.
-- Time, dll-2mA on 8 cores; each figure names its run (the command, and the commit it ran on), or,
-  where no run was recorded, the date of the commit that wrote it:
-  - `make corners` 13 min with the rebuild of layout, checks, DRC, LVS and extraction (2026-12-17,
-    date of the commit that wrote it, 1a4abc2; the `make corners` recorded on this layout ran on
-    9ab2531 that day). The extracted view keeps its coupling capacitance and the pass array's and
-    guard rings' resistor networks: 2366 R and 1331 C against 462 R and ~400 C on the layout before,
-    about 3x the simulation time a run (the extraction `make` writes; 2026-12-17, date of the commit
-    that wrote it, 1a4abc2).
-  - `make mc` has not been run on this layout: 100 extracted runs at one corner (`python -m
-    gapass.mc --runs 100 --corner C --view extracted`) took 4.6 min, about 22 core-seconds a run
-    (2026-12-17, date of the commit that wrote it, 1a4abc2), so its 500 runs at 7 to 8 corners a
-    view would take about 2 h (an estimate from that run, not a run). Before the layout it took
-    15.7 min (`make mc` on bcf90a0, 2026-12-17).
+- Time, dll-2mA; each figure names its run (the command, and the commit it ran on):
+  - `make corners JOBS=8` 9 min 51 s on 8 cores, with the rebuild of netlist, layout, checks, DRC,
+    LVS and extraction and the reduced view's comparison (2d7f826, 2026-12-17): every binding row
+    holds at all 405 corners on both views; the reduced view's 61 figures at its 8 corners agree
+    with the full network's, the closest damping_noload at typical (0.0039 of its 0.01). Before the
+    reduced view it took 24.7 min (`make corners` on a clean clone of 7122445, 2026-12-17).
+  - `make mc JOBS=8` 19 min 13 s on 8 cores (80c1df2, 2026-12-17; 500 runs at typical and the
+    worst corners, 6 on the schematic and 8 on the extracted view): every binding row holds under
+    mismatch except damping on the extracted view at ff, res_wcs, -40 C, 1.32 V, 43 of 500 runs
+    below 0.5 (worst 0.454), which stands in the unmet list; `reports/dll-2mA/monte_carlo.yaml`.
+    Run again after an edit of spec.yaml's deliverables (which rebuilds the netlists), its schematic
+    half gave the same figures to the last digit.
   - `make hand` 10 s (2026-12-17, date of the commit that wrote it, 8bc72dd).
-  - The whole of `.ci/run` on a clean clone: its line "ci: wall time ... s on N cores", printed just
-    before the unmet list that ends its output.
+  - `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 1151 s
+    (19.2 min), of which the build to the spec check 8 min and the tests 11.2 min (d3c5d1a,
+    2026-12-17; three tests failed there because `make mc` had not yet written its report). Before
+    this issue's work 2506 s (443248a) and 4989 s (f03fcc6). Its last line gives the wall time and
+    the core count of each run.
 - `make perf` (`gapass/perf.py`) prints where the time goes, then batched against per deck, and
   writes both with the run's command, commit, date and core count to `build/<size>/perf/perf.json`.
   Its profile runs what `make` runs for its figures (`gapass.bench` at spec.yaml's CI corners,
@@ -302,7 +309,11 @@ read them from `build/dll-2mA`, which `make test` makes first (`tests/mainbuild.
 the targets a test reads, so pytest run alone builds those targets and what they need), and a test
 that needs a changed design runs only the steps its gate needs. `tests/test_validate.py` runs
 `make validate` on a bad design and `make` in a path with a space. The other gates are tested by
-calling their modules, not through make: the extraction's own checks (`tests/test_pex.py`), the
+calling their modules, not through make: the extraction's own checks and its reduction's refusals
+(a failed operating point of the full network leaves no netlist: `tests/test_pex.py`; pins joined,
+a node without a voltage, a truncated or garbled .op rawfile: `tests/test_pexreduce.py`), the
+reduced view's comparison (each tolerance just past on both sides, one figure of many, a figure
+missing on either side; `make pexcompare` stops without the full network, through make), the
 divider_long fault on the extracted VOUT row (`tests/test_faults.py`), the CI set against the
 worst-corner report (`tests/test_corners.py`), the spec check's rules, Monte Carlo's included
 (`tests/test_check_gate.py`), and `make hand`'s bands (`tests/test_hand.py`, through `python -m

@@ -214,43 +214,51 @@ outline, area (a stretch row of the specification), aspect and every block's pla
   (`gapass/stamps.py`): each ngspice process's CPU read from /proc before and after every analysis;
   an ac run's or a transient's own operating point told from its sweep by ngspice's own statistics,
   a dc sweep's by a one-point sweep at its start value run just before it (left out of every
-  total). The profiled figures were, to the last digit, those of the build's own `make` run (its
-  figures_<view>.json and mc_ci_<view>.json, written 2026-12-17 15:43-15:56 after 7122445, since
-  which the benches have not changed), on both views.
-  `make perf JOBS=3` on 6b07f8d, 2026-12-17, 3 workers on an 8-core machine that other work shared;
+  total).
+  `make perf JOBS=6` on e0fc170 (pinned to 6 of 8 cores, a CI run on the other 2), 2026-12-17;
   core-seconds (one ngspice thread a process), wall seconds of each part alone:
 
   | view | part | processes | parse+load | op | dc | ac | tran | control | py write | py parse | total | wall s |
   |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-  | schematic | ci bench DC/AC | 8 | 2.9 | 56.1 | 4.5 | 3.0 | 0.0 | 1.0 | 0.1 | 1.8 | 69.4 | 44 |
-  | schematic | ci bench transient | 50 | 16.4 | 15.4 | 0.0 | 0.0 | 169.1 | 0.3 | 0.2 | 3.4 | 204.8 | 106 |
-  | schematic | ci mc --ci | 8 | 18.3 | 122.8 | 19.7 | 5.9 | 0.0 | 2.0 | 0.1 | 4.8 | 173.7 | 104 |
-  | schematic | ci total | 66 | 37.7 | 194.3 | 24.2 | 8.9 | 169.1 | 3.3 | 0.4 | 10.0 | 447.9 | 254 |
-  | schematic | corners, one corner | 1 | 0.4 | 6.0 | 0.5 | 0.3 | 0.0 | 0.1 | 0.0 | 0.1 | 7.5 | 9 |
-  | extracted | ci bench DC/AC | 8 | 4.2 | 255.3 | 22.1 | 53.7 | 0.0 | 1.3 | 0.7 | 1.7 | 339.0 | 147 |
-  | extracted | ci bench transient | 50 | 22.7 | 67.9 | 0.0 | 0.0 | 1101.3 | 0.3 | 1.8 | 3.1 | 1197.0 | 478 |
-  | extracted | ci mc --ci | 8 | 29.8 | 616.9 | 107.3 | 107.4 | 0.0 | 2.7 | 0.5 | 6.8 | 871.5 | 479 |
-  | extracted | ci total | 66 | 56.7 | 940.1 | 129.4 | 161.2 | 1101.3 | 4.4 | 3.1 | 11.6 | 2407.6 | 1104 |
-  | extracted | corners, one corner | 1 | 0.6 | 30.4 | 2.9 | 5.6 | 0.0 | 0.1 | 0.1 | 0.2 | 39.9 | 45 |
+  | schematic | ci bench DC/AC | 8 | 1.7 | 27.0 | 2.7 | 1.5 | 0.0 | 0.4 | 0.1 | 1.1 | 34.4 | 9 |
+  | schematic | ci bench transient | 50 | 9.8 | 7.3 | 0.0 | 0.0 | 73.4 | 0.2 | 0.1 | 2.2 | 92.9 | 18 |
+  | schematic | ci mc --ci | 2 | 10.3 | 66.4 | 13.4 | 3.2 | 0.0 | 0.8 | 0.1 | 2.5 | 96.7 | 94 |
+  | schematic | ci total | 60 | 21.8 | 100.7 | 16.1 | 4.7 | 73.4 | 1.3 | 0.3 | 5.8 | 224.0 | 121 |
+  | schematic | corners, one corner | 1 | 0.2 | 2.9 | 0.3 | 0.1 | 0.0 | 0.1 | 0.0 | 0.1 | 3.7 | 4 |
+  | extracted | ci bench DC/AC | 8 | 1.6 | 37.8 | 3.7 | 5.1 | 0.0 | 0.3 | 0.2 | 1.7 | 50.4 | 13 |
+  | extracted | ci bench transient | 50 | 9.9 | 10.1 | 0.0 | 0.0 | 108.7 | 0.2 | 0.4 | 2.1 | 131.4 | 25 |
+  | extracted | ci mc --ci | 2 | 10.3 | 95.1 | 19.2 | 11.3 | 0.0 | 0.8 | 0.1 | 5.9 | 142.7 | 141 |
+  | extracted | ci total | 60 | 21.8 | 143.1 | 22.9 | 16.4 | 108.7 | 1.3 | 0.6 | 9.7 | 324.5 | 179 |
+  | extracted | corners, one corner | 1 | 0.2 | 4.4 | 0.5 | 0.5 | 0.0 | 0.1 | 0.0 | 0.2 | 5.8 | 7 |
 
-  parse+load: process start, netlist parse and circuit build, and the Monte Carlo `reset`s (16 and
-  26 s of it); op: every operating point, each solved from zero with gmin stepping (the .op
-  analyses, and the one each dc sweep, ac run and transient solves first); dc, ac, tran: the
-  sweeps after it; control: the control lines between analyses and the stamps; py write / py
-  parse: Python writing the decks, and reading results into figures (the damping fits among them).
-  In that run operating points and transients took 81 % of the short form's core-seconds on the
-  schematic and 85 % extracted, and the ac runs' own operating points half of all operating points
-  (96 of 194 s, 465 of 940 s); the ac sweeps themselves 2 % and 7 %, Python 2 % and 0.6 %. The one
-  corner of `make corners` counts whole the three benches that sweep VIN, which a sweep shares
-  between the three VIN corners of a temperature.
-- Batched against per deck, the same run: the DC/AC benches at the table's first 20 corners, 7
-  processes against 220, 84 / 170 core-seconds on the schematic (2.02x; wall 40 / 63 s, 1.58x) and
-  581 / 849 extracted (1.46x; wall 254 / 295 s, 1.16x); every figure the same both ways within
-  perf's limits (largest 5.3e-3 on a fitted damping figure against 2e-2, 9.8e-8 on the others
-  against 1e-5). Not the 5x aimed at: both ways pay every operating point, which the profile shows
-  is most of the time; batching saves the process start and parse and runs the VIN sweeps once per
-  temperature. The 7 batches kept the 3 workers 76 % busy (581 core-seconds in 254 s), the 220 decks
-  96 %: hence the lower wall ratio.
+  parse+load: process start, netlist parse and circuit build, and the Monte Carlo `reset`s; op:
+  every operating point, each solved from zero with gmin stepping (the .op analyses, and the one
+  each dc sweep, ac run and transient solves first); dc, ac, tran: the sweeps after it; control:
+  the control lines between analyses and the stamps; py write / py parse: Python writing the decks,
+  and reading results into figures (the damping fits among them). The extracted view costs 1.45x
+  the schematic over the short form and 1.6x at one corner of `make corners`. That run did not
+  compare the profiled figures with the build's own (perf says so: the netlists had been written
+  again, to the same bytes, after the build's run); the run on 6b07f8d below found them equal to
+  the last digit on both views.
+  Before this issue's work (`make perf JOBS=3` on 6b07f8d, the full extracted network, each .ac's
+  operating point solved apart, 3 workers on 8 shared cores): short form 447.9 core-seconds on the
+  schematic and 2407.6 extracted (5.4x), one corner of `make corners` 7.5 and 39.9 (5.3x);
+  operating points and transients were 81 % and 85 % of it. The reduced view
+  (`gapass/pexreduce.py`), the operating points shared within a corner and the coarser AC grids
+  (`bench.corner_controls`, `bench.GRIDS`; `tests/test_grids.py`) and the ring-down at a 0.5 ns
+  step made the difference.
+- Batched against per deck, the same run (e0fc170): the DC/AC benches at the table's first 20
+  corners, 7 processes against 220, 50.9 / 119.9 core-seconds on the schematic (2.36x; wall 14.5 /
+  20.9 s, 1.44x) and 82.4 / 166.4 extracted (2.02x; wall 24.9 / 29.8 s, 1.20x); every figure the
+  same both ways within perf's limits (largest 4.4e-3 on a fitted damping figure against 2e-2,
+  1.0e-7 on the others against 1e-5). Not the 5x the speed issue asked for: ngspice 45 solves every
+  analysis's operating point anew (each op, dc and ac of a .control section is a job of its own;
+  with noopiter off an op after an op still took 331 Newton iterations, and `.nodeset` at the
+  typical operating point, tried on the typical batch, still fell back to gmin stepping in 13 to 20
+  of 29 analyses for no net gain), so both ways pay every operating point; batching saves the
+  process start and parse, the operating points an .ac of the same process already solves
+  (`bench.corner_controls`, which one process per deck cannot share), and runs the VIN sweeps once
+  per temperature. The 7 batches on 6 workers leave workers idle: hence the lower wall ratio.
 - Every sweep is a list of units of work, `runner.run_unit(spec, folder)`: a plain function of
   plain data (netlist path, subckt, view, corners, benches; Monte Carlo runs and seed) that writes
   only into its folder and returns plain data (figure records, error lines), mapped by a thread

@@ -201,11 +201,13 @@ outline, area (a stretch row of the specification), aspect and every block's pla
     Run again after an edit of spec.yaml's deliverables (which rebuilds the netlists), its schematic
     half gave the same figures to the last digit.
   - `make hand` 10 s (2026-12-17, date of the commit that wrote it, 8bc72dd).
-  - `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 1151 s
-    (19.2 min), of which the build to the spec check 8 min and the tests 11.2 min (d3c5d1a,
-    2026-12-17; three tests failed there because `make mc` had not yet written its report). Before
-    this issue's work 2506 s (443248a) and 4989 s (f03fcc6). Its last line gives the wall time and
-    the core count of each run.
+  - `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 826 s
+    (13.8 min), of which the tests 8.1 min (e0fc170, 2026-12-17, while `make perf` ran on the other
+    6 cores; one test failed there, since mended: two CI corners' reasons still quoted the
+    worst-corner report before its new run). Before this issue's work 2506 s (443248a) and 4989 s
+    (f03fcc6). Its last line gives the wall time and the core count of each run; `make test` prints
+    its 15 slowest tests (there: the schematic-check spec miss 114 s, the failing-deck case 67 s,
+    the reduced view's comparison 55 s).
 - `make perf` (`gapass/perf.py`) prints where the time goes, then batched against per deck, and
   writes both with the run's command, commit, date and core count to `build/<size>/perf/perf.json`.
   Its profile runs what `make` runs for its figures (`gapass.bench` at spec.yaml's CI corners,

@@ -1,4 +1,5 @@
-"""The spec table against the product brief (section Binding rows), and the limits and corners the checks use
+"""The spec table against the product brief (its Requirements and its sections Binding rows and Stretch
+rows, copied unchanged into tests/fixtures/product_rows.md), and the limits and corners the checks use
 against spec.yaml."""
 import re
 
@@ -7,18 +8,18 @@ import pytest
 from gapass.check import fmt_limit, is_own, limit_of, shown_limit
 from gapass.design import ROOT, SpecError, load_spec
 
-BRIEF = ROOT.parent / "shared" / "reference" / "brief.md"
+PRODUCT_ROWS = ROOT / "tests" / "fixtures" / "product_rows.md"
 spec = load_spec()
 rows = {r["name"]: r for r in spec["rows"]}
 
 
-def brief_text():
-    assert BRIEF.exists(), f"the product brief is not at {BRIEF}"
-    return BRIEF.read_text()
+def product_rows():
+    assert PRODUCT_ROWS.exists(), f"{PRODUCT_ROWS} is missing"
+    return PRODUCT_ROWS.read_text()
 
 
 def test_binding_rows_match_brief():
-    t = brief_text()
+    t = product_rows()
     m = re.search(r"VOUT ([\d.]+) V ±(\d+)%", t)
     assert rows["vout"]["limit"] == {"nominal": float(m[1]), "tol_pct": float(m[2])}
     assert rows["dropout"]["limit"] == float(re.search(r"dropout ≤(\d+) mV at Imax", t)[1])
@@ -76,7 +77,7 @@ def test_limits_used_by_the_check_are_the_table_values():
 
 
 def test_sizes_and_supply_match_brief():
-    t = brief_text()
+    t = product_rows()
     names = re.search(r"Sizes? ?:?.*?(dll-\dmA), (pibank-\dmA), (clocktree-\d+mA)", t, re.S) or \
         re.search(r"sizes: (dll-\dmA), (pibank-\dmA), (clocktree-\d+mA)", t)
     assert names, "sizes not found in the product brief"
@@ -89,7 +90,7 @@ def test_sizes_and_supply_match_brief():
 
 
 def test_corner_table_matches_brief_and_kit():
-    t = brief_text()
+    t = product_rows()
     temps = re.search(r"at (-?\d+), (-?\d+) and (-?\d+) °C", t)
     assert spec["corner_table"]["temp_c"] == [int(x) for x in temps.groups()]
     assert {"mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"} == set(spec["corner_table"]["mos"])

@@ -76,8 +76,11 @@ def compare(full, reduced):
     for key in keys:
         a, b = fulld.get(key), red.get(key)
         name, corner = key
-        if a is None or b is None or a.get("value") is None or b.get("value") is None:
-            bad.append(f"{corner}: {name} measured on {'neither view' if a is b is None else ('the reduced view only' if a is None or a.get('value') is None else 'the full network only')}")
+        on_full = a is not None and a.get("value") is not None
+        on_reduced = b is not None and b.get("value") is not None
+        if not (on_full and on_reduced):
+            where = "the full network only" if on_full else "the reduced view only" if on_reduced else "neither side"
+            bad.append(f"{corner}: {name} measured on {where}")
             continue
         unit = a["unit"]
         tabs, trel = tolerance_of(unit, name)

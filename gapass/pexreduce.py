@@ -42,7 +42,6 @@ The figures of the reduced view are held against the full network's by gapass.pe
 typical and at each row's worst corner), in `make corners` and in tests/test_pexreduce.py.
 """
 import math
-import re
 from collections import defaultdict
 from pathlib import Path
 
@@ -90,16 +89,12 @@ class _Groups:
         return True
 
 
-def _params(e):
-    return [t for t in e.toks[1 + len(e.node_idx) + 1:]]
-
-
 def _mos_key(e, name):
     """(key, params) of a MOS finger: its nodes and parameters read with drain and source in name
     order (the areas swapped with them), m left out."""
     d, g, s, b = (name(n) for n in e.nodes)
     ps = {}
-    for t in _params(e):
+    for t in e.toks[1 + len(e.node_idx) + 1:]:
         k, _, v = t.partition("=")
         ps[k.lower()] = v
     m = ps.pop("m", "1")
@@ -340,15 +335,3 @@ def op_voltages(text, top, folder, kit, corner, supply, imax):
             raise ReduceError(f"node {n}: voltage not finite in the .op")
         volts[n] = vs
     return volts
-
-
-_COUNT = re.compile(r"^[RCX]", re.I)
-
-
-def element_counts(text):
-    """{'R': n, 'C': n, 'X': n} of a flat netlist's element lines."""
-    out = {"R": 0, "C": 0, "X": 0}
-    for line in text.splitlines():
-        if _COUNT.match(line):
-            out[line[0].upper()] += 1
-    return out

@@ -22,6 +22,9 @@ def test_spice_numbers():
     assert bench.spice_number("10") == 10
     assert bench.spice_number("1e-3") == pytest.approx(1e-3)
     assert bench.spice_number("rhigh") is None
+    # a sign is kept (it was dropped before: -1 read as 1)
+    assert bench.spice_number("-1") == -1 and bench.spice_number("-2.5k") == pytest.approx(-2500)
+    assert bench.spice_number("+3u") == pytest.approx(3e-6)
 
 
 def test_read_subckt_continuations_comments_and_case():

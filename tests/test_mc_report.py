@@ -78,3 +78,17 @@ def test_unreadable_monte_carlo_figures_are_refused(tmp_path, content, main_buil
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 1 and r.stderr.startswith("mcreport: "), r.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("fig, unit, values, worst", [("vout_noload", "V", [0.885, 0.91, 0.9], 0.885),
+                                                      ("iq", "uA", [50.0, 58.0, 40.0], 58.0)])
+@pytest.mark.parametrize("flip", [False, True])
+def test_the_worst_run_is_the_least_margin_in_either_order(fig, unit, values, worst, flip):
+    vals = values[::-1] if flip else values
+    recs = [dict(name=fig, value=v, unit=unit, corner="typical", view="schematic", run=k, pvt="tt")
+            for k, v in enumerate(vals)]
+    if fig == "vout_noload":
+        recs += records([0.9] * 3, "vout_imax")
+    rows = mcreport.report(recs, SIZE, {"schematic": ROOT / "spec.yaml", "extracted": ROOT / "spec.yaml"}, spec)["rows"]
+    (r,) = [r for r in rows if r["row"] == ("vout" if fig == "vout_noload" else "iq")]
+    assert (r["worst_figure"], r["worst_value"], r["worst_run"]) == (fig, worst, vals.index(worst))

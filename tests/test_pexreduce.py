@@ -12,6 +12,7 @@ figure missing on either side; through make, a missing full network stops `make 
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -137,6 +138,15 @@ def test_two_pins_joined_by_resistors_are_refused():
         reduce_network(text, "blk", volts_of(text, {"VIN": [1.0, 1.0], "VOUT": [1.0, 1.0]}))
 
 
+@pytest.mark.parametrize("line, says", [("R0 VIN VIN.t1 0", "positive value"), ("R0 VIN VIN.t1 -1", "positive value"),
+                                         ("C0 VIN.t1 VSS", "capacitor without a value"),
+                                         ("L0 VIN VIN.t1 1n", "does not know")])
+def test_an_element_it_cannot_read_is_refused(line, says):
+    text = net("X0 VIN.t1 g VOUT VIN " + PMOS, line)
+    with pytest.raises(ReduceError, match=says):
+        reduce_network(text, "blk", volts_of(text))
+
+
 def test_a_node_without_a_voltage_is_refused():
     text = net("X0 VIN.t1 g VOUT VIN " + PMOS, "R0 VIN VIN.t1 1")
     v = volts_of(text)
@@ -172,12 +182,20 @@ def test_comparison_fails_just_past_each_tolerance_on_each_side(unit, base, sign
     assert len(bad) == 1 and "differ by" in bad[0]
 
 
-def test_comparison_fails_one_figure_of_many_and_a_figure_missing_on_either_side():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_fails_one_figure_of_many_just_past_on_either_side(sign):
     full = [rec(f"f{i}", 1.0, corner=c) for i in range(4) for c in ("typical", "w1")]
     red = [dict(r) for r in full]
-    red[5]["value"] += 1.0
+    tol = pexcompare.tolerance_of("mV")[0]
+    for r in red:
+        r["value"] += sign * 0.98 * tol          # every other figure just inside
+    red[5]["value"] = 1.0 + sign * 1.02 * tol
     _, bad = pexcompare.compare(full, red)
     assert len(bad) == 1 and bad[0].startswith(f"{red[5]['corner']}: {red[5]['name']}")
+
+
+def test_comparison_fails_a_figure_missing_on_either_side():
+    full = [rec(f"f{i}", 1.0, corner=c) for i in range(4) for c in ("typical", "w1")]
     _, bad = pexcompare.compare(full[1:], full)
     assert bad == [f"{full[0]['corner']}: {full[0]['name']} measured on the reduced view only"]
     _, bad = pexcompare.compare(full, full[1:])
@@ -201,11 +219,11 @@ def test_the_closest_figure_to_its_tolerance_is_the_greatest_ratio_in_either_ord
 
 
 def test_make_pexcompare_stops_without_the_full_network(tmp_path, build_netlists):
+    from mainbuild import make_env
     b = tmp_path / "b"
     b.mkdir()
     shutil.copy(build_netlists[1], b / f"{TOP}.pex.spice")
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "B", "SIZE", "JOBS")}
-    env["HOME"] = str(tmp_path)
+    env = make_env(tmp_path)
     r = subprocess.run(["make", "-C", str(ROOT), "pexcompare", f"B={b}", "JOBS=1",
                         f"--old-file={b / f'{TOP}.pex.spice'}", f"--old-file=reports/{SIZE}/worst_corners.yaml"],
                        env=env, capture_output=True, text=True, timeout=300)
@@ -288,3 +306,15 @@ def test_comparison_fails_just_past_each_figures_own_tolerance(name, sign):
     full = [rec(name, 1.0)]
     assert not pexcompare.compare(full, [rec(name, 1.0 + sign * 0.98 * tol)])[1]
     assert len(pexcompare.compare(full, [rec(name, 1.0 + sign * 1.02 * tol)])[1]) == 1
+
+
+def test_pexcompare_stops_on_netlists_that_do_not_simulate(tmp_path):
+    """Garbled netlists on both sides: every deck fails, nothing is compared, no table is written."""
+    bad = tmp_path / "garbled.spice"
+    bad.write_text(f".subckt {TOP} VIN VOUT VREF VSS\nX0 VIN g VOUT\n.ends {TOP}\n")
+    out = tmp_path / "pexcompare.json"
+    r = subprocess.run([sys.executable, "-m", "gapass.pexcompare", "--full", str(bad), "--reduced", str(bad),
+                        "--subckt", TOP, "--size", SIZE, "--out", str(out), "--jobs", "2"],
+                       cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert r.returncode == 1 and "nothing compared" in r.stderr, r.stderr[-2000:]
+    assert not out.exists()
